@@ -1,0 +1,75 @@
+# uvhold_sc__lector_inv_1 layout
+
+# Size the leakage-control transistors, as chosen in doc/lector.rst
+set lt1_width 1.0
+set lt2_length 0.5
+
+# Place the columns: source, A gate, middle node, LT gate, drain
+set source_x 0.39
+set gate_x 0.615
+set middle_x 0.82
+set lt_x 1.045
+set top_drain_x [expr {$lt_x + 0.15 + 0.055}]
+set bottom_drain_x [expr {$lt_x + $lt2_length + 0.055}]
+set right [expr {$bottom_drain_x + 0.17 + 0.04}]
+set sites [expr {int(ceil(($right + 0.135) / $template::site_width - 1e-9))}]
+
+uv::start uvhold_sc__lector_inv_1 $sites
+uv::supply_ports
+
+# Place the pull-down MN and LT2 on one diffusion
+set n_bottom 0.36
+set n_top 1.01
+uv::diffusion n 0.35 $n_bottom $right $n_top
+uv::gate nfet $gate_x 0.15 $n_bottom $n_top
+uv::gate nfet $lt_x $lt2_length $n_bottom $n_top
+foreach x [list $source_x $middle_x $bottom_drain_x] {
+    uv::diffusion_contact n $x $n_bottom $n_top
+}
+
+# Place the pull-up MP and LT1, whose widths may differ
+set p_bottom 2.40
+set mp_top 3.40
+set lt1_top [expr {$p_bottom + $lt1_width}]
+set shared_top [expr {min($mp_top, $lt1_top)}]
+uv::diffusion p 0.35 $p_bottom [expr {$middle_x + 0.21}] $mp_top
+uv::diffusion p $middle_x $p_bottom [expr {$top_drain_x + 0.21}] $lt1_top
+uv::gate pfethvt $gate_x 0.15 $p_bottom $mp_top
+uv::gate pfethvt $lt_x 0.15 $p_bottom $lt1_top
+uv::diffusion_contact p $source_x $p_bottom $mp_top
+uv::diffusion_contact p $middle_x $p_bottom $shared_top
+uv::diffusion_contact p $top_drain_x $p_bottom $lt1_top
+
+# Tie MN to VGND and MP to the VDDC track, never to the VPWR rail
+uv::paint locali $source_x 0.0 [expr {$source_x + 0.17}] 0.40
+uv::mcon 0.475 $template::vddc_y
+uv::via1 0.475 $template::vddc_y
+
+# Take A through a poly contact
+uv::paint poly $gate_x [expr {$n_top + 0.13}] [expr {$gate_x + 0.15}] [expr {$p_bottom - 0.13}]
+uv::paint poly 0.35 1.365 0.765 1.695
+uv::poly_contact 0.485 1.53
+uv::paint locali 0.145 1.365 0.57 1.695
+uv::pin A 0 4 input
+
+# Drive LT1's gate from node b
+uv::paint poly $lt_x 1.785 [expr {$lt_x + 0.15}] [expr {$p_bottom - 0.13}]
+uv::poly_contact 1.12 1.95
+uv::paint locali $middle_x [expr {$n_top + 0.02}] [expr {$middle_x + 0.17}] 2.115
+uv::paint locali $middle_x 1.785 1.205 2.115
+
+# Drive LT2's gate from node a over a met1 jumper
+uv::paint poly 1.165 [expr {$n_top + 0.13}] 1.435 1.495
+uv::poly_contact 1.30 1.33
+uv::mcon [expr {$middle_x + 0.085}] 2.65
+uv::mcon 1.30 1.33
+uv::paint metal1 0.76 1.215 1.05 2.765
+uv::paint metal1 0.76 1.215 1.445 1.445
+
+# Join the drains into Y on the nearest track to the right
+set column [expr {int(ceil(($bottom_drain_x + 0.085 - $template::vtrack_first) / $template::vtrack_pitch - 1e-9))}]
+set pin_x [template::track_x $column]
+uv::paint locali $bottom_drain_x [expr {$n_top + 0.02}] [expr {$bottom_drain_x + 0.17}] 2.455
+uv::paint locali $top_drain_x 2.285 [expr {$bottom_drain_x + 0.17}] 2.455
+uv::paint locali $bottom_drain_x 1.785 [expr {$pin_x + 0.085}] 1.955
+uv::pin Y $column 5 output
