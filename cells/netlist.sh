@@ -30,12 +30,16 @@ else
 fi
 [ ${#cells[@]} -gt 0 ] || fail "no cell schematics found under cells/"
 
+# Write into cells/ unless NETLIST_DIR names another tree
+out=${NETLIST_DIR:-cells}
+
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
 for name in "${cells[@]}"; do
     schematic=cells/$name/$name.sch
-    netlist=cells/$name/$name.spice
+    netlist=$out/$name/$name.spice
+    mkdir -p "$out/$name"
     [ -f "$schematic" ] || fail "$schematic not found"
     [ -f "cells/$name/$name.sym" ] || fail "cells/$name/$name.sym not found"
     echo "netlist: $name"

@@ -1,0 +1,48 @@
+# uvhold cell library
+
+SHELL := /bin/bash
+CELLS := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl)))))
+CONFIG := signoff/uvhold.toml
+LAYOUT_SOURCES := layout/uvhold.tcl layout/build.tcl layout/build_all.sh layout/lef_wells.tcl tech/template.tcl
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/uvhold_site.lef
+
+.PHONY: all cells netlists layouts views extract signoff test clean
+
+all: cells
+
+cells: netlists layouts
+
+# Export the schematics into build/ for the rebuilt check
+netlists:
+	NETLIST_DIR=build/cells cells/netlist.sh $(CELLS)
+
+# Paint the layouts and write GDS and LEF
+layouts: $(GDS) $(LEF)
+
+.SECONDEXPANSION:
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_SOURCES)
+	layout/build_all.sh $*
+
+build/lef/uvhold_site.lef: layout/site_lef.tcl tech/template.tcl
+	mkdir -p build/lef
+	tclsh layout/site_lef.tcl $@
+
+# Copy rebuilt views over the committed ones
+views: cells
+	cp build/lef/*.lef lef/
+	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.spice cells/$$cell/; done
+
+extract: cells
+	signoff extract $(CONFIG)
+
+signoff: cells
+	signoff run $(CONFIG)
+
+test: cells
+	$(PYTHON_EXE) tests/test_template.py
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
