@@ -1,6 +1,7 @@
 # uvhold cell library
 
 SHELL := /bin/bash
+PYTHON_EXE ?= python3
 CELLS := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl)))))
 CONFIG := signoff/uvhold.toml
 LAYOUT_SOURCES := layout/uvhold.tcl layout/build.tcl layout/build_all.sh layout/lef_wells.tcl tech/template.tcl
@@ -41,8 +42,8 @@ signoff: cells
 	signoff run $(CONFIG)
 
 test: cells
-	$(PYTHON_EXE) tests/test_template.py
-	signoff run $(CONFIG)
+	time $(PYTHON_EXE) tests/test_template.py
+	time signoff run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -32,6 +32,12 @@ namespace eval template {
     variable implant_overhang 0.19
     variable hvtp_y         2.04
 
+    # Least distance from a cell side, half of each layer's spacing
+    variable edge_diff      0.135
+    variable edge_poly      0.105
+    variable edge_li        0.085
+    variable edge_met1      0.07
+
     # Tap cell p-tap island top and tap pitch
     variable tap_ptap_top   1.02
     variable tap_pitch_sites 56

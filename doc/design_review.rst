@@ -1,0 +1,190 @@
+Design review
+=============
+
+The plan, ``doc/architecture.md``, is reviewed before design work starts and
+again after each change to it. A reviewer who had no part in the change gets
+the plan and the issue that prompted it, and reports only faults that it can
+show with a failing case. Each finding below names its fix and the test or run
+that covers it. A finding whose test belongs to a later build step names that
+step and stays in this table, and its bench, fault or cell stays in
+``signoff/pending`` until it is built.
+
+Findings 1 to 15 come from the review of the first plan. Findings 16 to 18 are
+the cases of the second review (issue 5). Findings from 19 on come from the
+review of the plan as revised for those cases.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With every n-well on VDDC the switched domain leaks less than an off
+       header feeds into VPWR, so VPWR floats well above ground in sleep. The
+       vpwr_asleep row fails on a good design and a balloon moved onto VPWR
+       keeps its data.
+     - high
+     - The header holds an nfet_01v8 from VPWR to VGND gated by SLEEP. The
+       retention bench loads VPWR with the extracted switched domain and
+       sleeps for 0xFFFF lfo_clk cycles.
+     - Retention bench at tt and ss, and the balloon fault (build steps 3
+       and 4).
+   * - 2
+     - A row with only a maximum, on a figure that settles near 0 V, fails
+       when the figure reads a few microvolts below zero.
+     - medium
+     - q0_restored and vpwr_asleep have a minimum of -0.05 in the locked
+       limits, and the bench prints vpwr_min.
+     - ``signoff run --only spec`` on the clean design (build step 4).
+   * - 3
+     - Verilog models without supplies keep state through sleep, so the
+       Icarus bench passes a state machine with a wrong power sequence.
+     - high
+     - Power-aware models under USE_POWER_PINS.
+     - Three block faults on the Icarus bench (characteriser, issue 3, and
+       build step 7).
+   * - 4
+     - A LECTOR output rises to 90% only after hundreds of nanoseconds, so
+       the logic check at its default step, kit-range slew tables and a
+       rising isolation clamp all fail.
+     - high
+     - LT1's width and LT2's length are chosen by measuring the 90% settling
+       time against leakage, the cell's step and max_transition come from
+       its tt settling time, and LECTOR outputs drive no clock or control.
+     - The sizing sweep in ``doc/lector.rst`` (this step). signoff's logic
+       check on lector_inv_1 stays pending until the characteriser sets its
+       step (issue 3).
+   * - 5
+     - A retention flop with one local clock inverter loads CLK about twice
+       as much as the kit's dfrtp_1.
+     - medium
+     - A two-stage local clock buffer whose first inverter is at most
+       0.42/0.64 um.
+     - clock_load bench (build step 4).
+   * - 6
+     - With CLK high during RESTORE the slave is transparent and the master
+       fights the balloon.
+     - medium
+     - The block holds the register clock low from SAVE until after
+       RESTORE.
+     - Retention bench variant and an assertion in the Icarus bench (build
+       steps 4 and 7).
+   * - 7
+     - A header sized from the average current droops about three times the
+       limit at each bus_clk edge.
+     - medium
+     - droop_mv is measured as a transient on the extracted switched domain
+       at its worst activity.
+     - Header bench at both corners (build step 3).
+   * - 8
+     - On a C-only extraction the header's contact and li1 resistance is
+       missing, so a header that prints 46 mV droops past 50.
+     - medium
+     - parasitics = "rc" on the header and every cell the header and
+       retention benches use.
+     - Header bench on the RC netlist and one hand calculation (build
+       step 3).
+   * - 9
+     - A 7 x 7 bisected constraint grid for the flip-flops overruns CI.
+     - high
+     - Constraints on a 3 x 3 slew grid, seeded bisection, one session a
+       cell, corner and table.
+     - Characterisation times in ``doc/budget.rst`` (issue 3).
+   * - 10
+     - At ngspice's default gmin a stacked gate's leakage reads many times
+       too high.
+     - medium
+     - gmin = 1e-18 in the locked options and in every deck of the project.
+     - The LECTOR sizing decks set it (this step). The two-gmin leakage test
+       belongs to the characteriser (issue 3).
+   * - 11
+     - A header one row high is removed by OpenROAD's switch insertion, which
+       only warns.
+     - high
+     - The double-height site ``uvhold_site_2x``, and the flow stops on
+       PDN-0223 and PDN-0240.
+     - The site is in the template and the site LEF (this step). The header
+       and the flow's checks come in build steps 3 and 7.
+   * - 12
+     - Fill placed after routing lays its VDDC stripe across met2 wires.
+     - high
+     - Fill goes in before global routing, and each row's VDDC line is drawn
+       as special wiring at floorplan time.
+     - Routed check and a crossing check on the routed database (build
+       step 7).
+   * - 13
+     - The 2 s retention sleep cannot finish under a 10 ps maximum step.
+     - high
+     - Only characterisation decks cap the step. Long benches rely on their
+       sources' breakpoints.
+     - Retention bench time in ``doc/budget.rst`` (build step 4).
+   * - 14
+     - Releasing isolation early leaves the isolation outputs X for one
+       cycle, which the Icarus bench does not see.
+     - medium
+     - The block bench fails on X or Z on any always-on net after por_n
+       rises.
+     - Early-release fault on the Icarus bench (build step 7).
+   * - 15
+     - The balloon-on-VPWR fault fails only one of the two retention rows.
+     - medium
+     - One fault entry on the row that the patched design fails, taken from a
+       recorded run.
+     - Retention bench with the patch at both corners (build step 4).
+
+Second review (issue 5)
+-----------------------
+
+None of these cases was simulated, because the block and the header do not
+exist yet. Each held for the first plan when it was worked through by reasoning
+and, for finding 17, by the hand calculation given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The plan gave no rule for when sleep_req must fall. If it is still
+       high when isolation is released, the state machine starts a new sleep
+       at once, before software can clear it, and does so after every wake.
+     - high
+     - The state machine arms only once it has sampled sleep_req low after
+       reset or after the last release of isolation, and the port table
+       says so.
+     - Block bench case with sleep_req held high through wake-up, which must
+       give one sleep (build step 7).
+   * - 17
+     - The header bench loaded VPWR with the register and its write logic
+       alone. Charging 30 fF on each of 16 cmp_q outputs in 0.3 ns adds
+       about 2.9 mA, and the met1 rails add resistance, so a header that
+       just passes at 45 mV droops past 50 mV in the block.
+     - medium
+     - The header bench loads VPWR with the routed block's whole switched
+       netlist, its wiring, 30 fF on each cmp_q port and the rails'
+       resistance, and reads the lowest VPWR at any cell. The header is
+       sized from that run.
+     - Header bench on the routed block (build steps 3 and 7).
+   * - 18
+     - The state machine gated bus_clk, which is asynchronous to it, with
+       plain gates. A gate that closes just after a rising edge clips the
+       pulse, and a write can leave a mix of old and new bits, which SAVE
+       then keeps.
+     - high
+     - The stop request is synchronised into bus_clk and drives a
+       latch-based clock gate and the write enable there. An always-on
+       clk_hold holds CLK low through sleep and restore. The counter is
+       loaded after the stop is acknowledged or times out.
+     - Block bench case writing 0x0100 over 0x00FF at every phase of bus_clk
+       against the stop request (build step 7).

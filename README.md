@@ -1,0 +1,40 @@
+# uvhold
+
+uvhold is a SKY130 standard-cell library for the sleep controller of a battery sensor node, and the controller block that proves it. The controller is always on: it counts ticks of the low-frequency oscillator while the rest of the node sleeps, keeps a 16-bit compare value through power-down, and drives the header switch that cuts the sleep domain. Every cell is built from source: an xschem schematic, a Magic layout painted by Tcl procedures, and the views written from those two.
+
+The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, and the cell template is described in `doc/template.rst`.
+
+## Cells
+
+| Cell | Domain | Sites | Area (um2) | Function |
+|---|---|---|---|---|
+| uvhold_sc__tap_1 | both | 1 | 1.877 | ties the n-well to VDDC and the p-well to VGND |
+| uvhold_sc__fill_1, _2, _4, _8 | none | 1, 2, 4, 8 | 1.877 a site | row fill |
+| uvhold_sc__inv_1 | switched (VPWR) | 3 | 5.630 | Y = !A |
+| uvhold_sc__lector_inv_1 | always-on (VDDC) | 5 | 9.384 | Y = !A, LECTOR low-leakage form |
+
+Cells not yet built are listed in `signoff/pending`.
+
+## Tools
+
+You need the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, xschem, Netgen, ngspice, KLayout's Python module (`$PYTHON_EXE`, or `python3` if it has `klayout`), tclsh and GNU make. The project also needs `signoff`, the sign-off command, which judges what the project builds: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, the specification's rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+
+## Use
+
+Build the library, then run the project's tests and sign-off:
+
+    make
+    make test
+
+`make` exports the schematics, paints every layout and writes GDS and LEF into `build/`. `make test` runs the template tests and then `signoff run signoff/uvhold.toml`. After you change a schematic or a layout, run `make views` to copy the rebuilt LEF and netlists over the committed ones, because sign-off holds the committed views to the rebuilt ones.
+
+| Target | What it does |
+|---|---|
+| `cells` | exports the schematics and paints the layouts (the default, also `all`) |
+| `views` | copies the rebuilt LEF and netlists over the committed ones |
+| `extract` | writes the extracted netlists to `build/extracted/` with `signoff extract` |
+| `signoff` | runs the whole sign-off |
+| `test` | runs the project's tests, then the whole sign-off |
+| `clean` | removes `build/` |
+
+CI runs `.ci/run`, which installs the Debian packages the build uses, creates `$HOME/.xschem` and runs `make test`.
