@@ -188,3 +188,78 @@ and, for finding 17, by the hand calculation given.
        loaded after the stop is acknowledged or times out.
      - Block bench case writing 0x0100 over 0x00FF at every phase of bus_clk
        against the stop request (build step 7).
+
+Plan as revised for the second review
+-------------------------------------
+
+The reviewer of the revision ran three short simulations of its own
+(behavioural Icarus models of the state machine, and kit nor2_1 and dfxtp_1
+cells in ngspice at tt standing in for the register) and reasoned through the
+other cases. The fixes below are in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - A slow bus_clk (8 kHz or less) needs more than four lfo_clk cycles to
+       pass the synchroniser, so the time-out raised clk_hold while the clock
+       gate was open and clipped a write. In the stand-in simulation a CLK
+       pulse cut 130 to 160 ps after the gate opened left one bit old and one
+       new.
+     - high
+     - The port table states the bus_clk range (131 kHz to 50 MHz, or stopped
+       from before the request until sleeping rises). The time-out is taken
+       only when a bus_clk activity detector has seen no edge for four
+       lfo_clk cycles. The retention_dff_1 model gets a $width check.
+     - Block bench at 131 kHz, 50 MHz and bus_clk stopped high and low, with
+       an assertion that clk_hold never rises while the gate is open and
+       bus_clk runs (build step 7).
+   * - 20
+     - Re-arming needed sleep_req to be sampled low, but no least low time
+       was stated, so a request cleared and raised again within one lfo_clk
+       period was lost.
+     - high
+     - The port table asks for sleep_req low for at least three lfo_clk
+       periods before a new request.
+     - Block bench case that drops sleep_req for three cycles and requires a
+       second sleep (build step 7).
+   * - 21
+     - The held-high bench case passed a block that re-arms only after
+       por_n.
+     - high
+     - The case drops sleep_req after wake, raises it again, and requires
+       exactly two sleeps. A fault with no re-arm after wake must fail it.
+     - The no-re-arm fault on the block bench (build step 7).
+   * - 22
+     - Nothing checked that clk_hold keeps CLK low. With bus_clk running
+       through wake the clock gate takes run = 0 before RESTORE, so a block
+       that never raises clk_hold passes, while on silicon a gate that powers
+       up open with bus_clk parked high leaves CLK high during RESTORE.
+     - high
+     - RESTORE falls one lfo_clk cycle before clk_hold drops. The bench runs
+       with bus_clk stopped high and asserts CLK = 0 from SAVE until RESTORE
+       has fallen. A fault drops clk_hold before RESTORE.
+     - The clk_hold fault on the block bench (build step 7).
+   * - 23
+     - Before the first write cmp_q is X, so the isolation gates into the
+       counter put X on always-on nets while awake. The bench's X rule fails
+       a good block, and an exemption for those nets would hide the
+       early-release fault.
+     - medium
+     - Requests are refused, and the gates into the counter stay closed,
+       until an always-on loaded flag is set by the first completed write.
+     - Block bench case that idles ten lfo_clk cycles without a write and
+       must pass, while the early-release fault still fails (build step 7).
+   * - 24
+     - sleep_req reached the state machine with no synchroniser, so a
+       request edge in the flip-flops' aperture could clear armed without
+       starting a sleep.
+     - medium
+     - sleep_req passes its isolation gate and two aon_dfrtp_1.
+     - Block bench sweep of sleep_req against lfo_clk (build step 7).
