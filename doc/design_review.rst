@@ -214,9 +214,10 @@ other cases. The fixes below are in the plan.
        new.
      - high
      - The port table states the bus_clk range (131 kHz to 50 MHz, or stopped
-       from before the request until sleeping rises). The time-out is taken
-       only when a bus_clk activity detector has seen no edge for four
-       lfo_clk cycles. The retention_dff_1 model gets a $width check.
+       from before the request until sleeping rises), within which a running
+       bus_clk acknowledges before the four-cycle time-out ends. The
+       retention_dff_1 model gets a $width check. A bus_clk activity detector
+       was added here at first and dropped after finding 30.
      - Block bench at 131 kHz, 50 MHz and bus_clk stopped high and low, with
        an assertion that clk_hold never rises while the gate is open and
        bus_clk runs (build step 7).
@@ -263,3 +264,74 @@ other cases. The fixes below are in the plan.
      - medium
      - sleep_req passes its isolation gate and two aon_dfrtp_1.
      - Block bench sweep of sleep_req against lfo_clk (build step 7).
+
+Third round
+-----------
+
+A fresh reviewer worked the plan as fixed for findings 19 to 24. It ran small
+behavioural Icarus models of the plan's structure and reasoned through the
+rest. The fixes below are in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - After a wake with bus_clk stopped, run is low until the second
+       bus_clk edge, so a write on the first or second edge after bus_clk
+       restarts is lost without a sign.
+     - high
+     - A cmp_ready output, high while the register clock runs, and a port
+       rule that writes are taken only while it is high.
+     - Block bench case writing on the first and third edges after a
+       restart (build step 7).
+   * - 26
+     - The power-aware models drive X from the switched nor2_1 while VPWR is
+       off, so the assertion that CLK is 0 from SAVE to RESTORE failed a good
+       block.
+     - medium
+     - The assertion holds only while VPWR is on.
+     - The clean block passes all bus_clk cases, and the clk_hold fault still
+       fails (build step 7).
+   * - 27
+     - Sixteen Verilog flops on one CLK take a clipped pulse all or none, so
+       the write sweep at a coarse step passes the first plan's gate. Only a
+       runt within the $width limit shows, as X.
+     - high
+     - The sweep steps within 1 ns of each edge at a third of the minimum
+       CLK pulse width. A fault restores the first plan's gate, and a project
+       check holds the dlclkp_1 enable to a dfrtp_1 on bus_clk.
+     - The gate-from-lfo_clk fault on the block bench (build step 7).
+   * - 28
+     - SAVE was never lowered, so taken literally it stayed high while VPWR
+       fell and the balloon followed the collapsing slave.
+     - medium
+     - SAVE is a one-cycle pulse, and SLEEP rises one cycle after isolation.
+       The balloon model follows the slave while SAVE is high.
+     - Assertion that SAVE and RESTORE are low while SLEEP is high, and the
+       SAVE-through-SLEEP fault (build step 7).
+   * - 29
+     - No case raised a request before the first write, so a block that
+       ignores the loaded flag passed, and the plan did not say whether such
+       a request is kept.
+     - medium
+     - A request made before the first write stays pending, as the port
+       table now says.
+     - Block bench case with a request before the first write, and the
+       loaded-flag fault (build step 7).
+   * - 30
+     - A one-cycle write strobe at 50 MHz is seen by an lfo_clk flop only
+       rarely, so the loaded flag could stay clear. The plan also claimed
+       that a running bus_clk always toggles the activity detector, which a
+       bus_clk locked to lfo_clk at 131.072 kHz disproves by aliasing.
+     - low
+     - A switched sticky flop, reset with the synchroniser, holds the first
+       write for the loaded flag. The activity detector is dropped, because
+       within the bus_clk range the acknowledgement always arrives before
+       the time-out ends.
+     - 50 MHz case with a single write, then a sleep (build step 7).
