@@ -335,3 +335,49 @@ rest. The fixes below are in the plan.
        within the bus_clk range the acknowledgement always arrives before
        the time-out ends.
      - 50 MHz case with a single write, then a sleep (build step 7).
+
+Fourth round
+------------
+
+A fresh reviewer worked the plan as fixed for findings 25 to 30, with small
+behavioural Icarus models of its own. The fixes below are in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - Icarus ignores $width and $setuphold, so a runt CLK reached all 16
+       model flops, which took the new value cleanly, and the write sweep
+       passed the first plan's gate at every point.
+     - high
+     - The retention_dff_1 model detects a short CLK pulse in its own code
+       and drives X. A model test gives it a 0.1 ns pulse.
+     - The model test and the gate-from-lfo_clk fault on the write sweep
+       (build steps 4 and 7).
+   * - 32
+     - The write sweep allowed the old value at any point, so a block whose
+       write enable closed one synchroniser stage early dropped writes that
+       cmp_ready had promised and still passed.
+     - medium
+     - At each point the sweep expects the new value exactly when cmp_ready
+       was high before the write edge. A fault gates the write enable one
+       stage early.
+     - The early write-enable fault on the write sweep (build step 7).
+   * - 33
+     - If the isolated sleep_req and the synchronisers' reset value read as
+       no request, the state machine arms on them after every release, and
+       a request still held from before the sleep starts a new one, which
+       is the case of finding 16 again. A bench that stops counting five
+       cycles after the last wake passes it.
+     - high
+     - The isolation NOR2 takes sleep_req itself, so its clamp and the reset
+       value read as a request, and arming needs a real low. The held-high
+       case counts for 20 cycles after the last wake and checks when the
+       second sleep starts. Two faults plant the wrong arming.
+     - The two arming faults on the held-high case (build step 7).

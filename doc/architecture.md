@@ -81,13 +81,13 @@ The sleep controller (`block/rtl/sleep_ctrl.v`) has the ports below.
 | wake_irq | out | always-on | asserted for one lfo_clk cycle on wake-up |
 | sleeping | out | always-on | high from isolation to release |
 
-The state machine runs on lfo_clk in the always-on domain. sleep_req reaches it through its isolation gate and two aon_dfrtp_1. The state machine arms after por_n rises, and again after each release of isolation, once it has sampled the synchronised sleep_req low, and a request is taken only while it is armed. A request is also refused until the compare register has been written once since por_n rose. The first completed write sets a switched dfrtp_1 that holds until the synchroniser's reset, and that flip-flop sets an always-on loaded flag through an isolation gate and two aon_dfrtp_1. Only por_n clears the loaded flag. Until it is set, the isolation gates between cmp_q and the counter stay closed, so the counter never sees the register's unwritten X. On a request the state machine first stops the register clock. The stop request crosses into bus_clk through two switched flip-flops (dfrtp_1). Their output, run, is the enable of a latch-based clock gate (dlclkp_1) that latches it while bus_clk is low, and it also gates cmp_we inside the bus_clk domain, so the register clock opens and closes only between pulses and the write enable changes only on bus_clk edges. A write is never clipped. run returns to lfo_clk through two aon_dfrtp_1 as the acknowledgement. The state machine goes on after the acknowledgement, or after four lfo_clk cycles without one. Within the bus_clk range of the port table a running bus_clk passes the stop request in at most three of its edges (23 us at 131 kHz), so the acknowledgement arrives before the time-out ends, and the time-out is taken only when bus_clk is stopped and no write is in flight. It then raises clk_hold, an always-on signal that holds the register's CLK low through a switched nor2_1, so CLK is low from the moment VPWR returns, whatever state the clock gate powers up in. Only then does it load the down-counter from the compare register, which no longer changes, assert SAVE for one lfo_clk cycle, lower it, assert the isolation enable, and one cycle later raise SLEEP to open the headers, so SAVE and RESTORE are both low whenever SLEEP is high. While asleep it holds the synchroniser in reset, so run is low when VPWR returns. The counter decrements once per lfo_clk cycle. At zero it lowers SLEEP, waits a fixed number of lfo_clk cycles for VPWR to settle, asserts RESTORE, lowers RESTORE, and one lfo_clk cycle later releases isolation, drops clk_hold and the synchroniser's reset, releases the stop request and pulses wake_irq. CLK may rise once when clk_hold drops, if bus_clk is high and the clock gate powered up open, but run is still low, so the register reloads its own value. run then rises on a bus_clk edge and the clock gate opens on a low phase. Because the register clock is held low through sleep, the master tracks D = Q before the clock resumes. The compare register keeps its value through every sleep, so software writes it once.
+The state machine runs on lfo_clk in the always-on domain. sleep_req reaches it through its isolation gate and two aon_dfrtp_1. The isolation NOR2 takes sleep_req itself, so its output is the inverted request, and both its clamp and the synchronisers' reset value read as a request. The state machine arms after por_n rises, and again after each release of isolation, only once it has sampled a real low of sleep_req, and a request is taken only while it is armed. A request is also refused until the compare register has been written once since por_n rose. The first completed write sets a switched dfrtp_1 that holds until the synchroniser's reset, and that flip-flop sets an always-on loaded flag through an isolation gate and two aon_dfrtp_1. Only por_n clears the loaded flag. Until it is set, the isolation gates between cmp_q and the counter stay closed, so the counter never sees the register's unwritten X. On a request the state machine first stops the register clock. The stop request crosses into bus_clk through two switched flip-flops (dfrtp_1). Their output, run, is the enable of a latch-based clock gate (dlclkp_1) that latches it while bus_clk is low, and it also gates cmp_we inside the bus_clk domain, so the register clock opens and closes only between pulses and the write enable changes only on bus_clk edges. A write is never clipped. run returns to lfo_clk through two aon_dfrtp_1 as the acknowledgement. The state machine goes on after the acknowledgement, or after four lfo_clk cycles without one. Within the bus_clk range of the port table a running bus_clk passes the stop request in at most three of its edges (23 us at 131 kHz), so the acknowledgement arrives before the time-out ends, and the time-out is taken only when bus_clk is stopped and no write is in flight. It then raises clk_hold, an always-on signal that holds the register's CLK low through a switched nor2_1, so CLK is low from the moment VPWR returns, whatever state the clock gate powers up in. Only then does it load the down-counter from the compare register, which no longer changes, assert SAVE for one lfo_clk cycle, lower it, assert the isolation enable, and one cycle later raise SLEEP to open the headers, so SAVE and RESTORE are both low whenever SLEEP is high. While asleep it holds the synchroniser in reset, so run is low when VPWR returns. The counter decrements once per lfo_clk cycle. At zero it lowers SLEEP, waits a fixed number of lfo_clk cycles for VPWR to settle, asserts RESTORE, lowers RESTORE, and one lfo_clk cycle later releases isolation, drops clk_hold and the synchroniser's reset, releases the stop request and pulses wake_irq. CLK may rise once when clk_hold drops, if bus_clk is high and the clock gate powered up open, but run is still low, so the register reloads its own value. run then rises on a bus_clk edge and the clock gate opens on a low phase. Because the register clock is held low through sleep, the master tracks D = Q before the clock resumes. The compare register keeps its value through every sleep, so software writes it once.
 
 The headers are placed by OpenROAD's own power-switch insertion rather than by hand: `set_voltage_domain` names VDDC as the power net and VPWR as the switched power net, `define_power_switch_cell` names header_N with its SLEEP control, SLEEP_ACK acknowledge, VPWR, VDDC and VGND pins, and `define_pdn_grid -power_switch_cell` inserts a header wherever a VPWR rail meets the grid, with `-power_control_network DAISY`. The flow stops on PDN-0223 or PDN-0240, because either means that headers were silently dropped, and it checks that the number of headers equals the VDDC straps times the double rows. The daisy chain turns the headers on one after another, which limits the surge into the discharged domain at wake-up. The grid's straps carry VDDC and VGND, and the rails carry VPWR.
 
 Yosys maps the RTL onto uvhold cells only. The always-on part is mapped onto the always-on cells and the switched part onto the switched cells, by hierarchy, with the library's `dont_use` lists per module. OpenROAD floorplans the block with `uvhold_site` rows, inserts taps at the template's pitch, draws each row's VDDC line as special wiring over the cells' tracks, builds the grid and inserts the headers as above, connects the VDDC lines to the VDDC straps, places, builds the oscillator clock tree from aon_clkbuf cells and the bus clock tree from buf_2, fills every gap, routes, and writes the ODB, DEF and GDS. Fill goes in before global routing, because the router crosses rows on met2 in the gaps, and a fill cell placed there afterwards would short its VDDC stripe to that wire. A project check reads the routed netlist and fails if any always-on cell input comes from a switched cell other than through an isolation gate, or if a buffer of one domain was inserted on a net of the other.
 
-OpenSTA reads both Liberty files with their pg_pin, voltage_map and related_power_pin entries. A test reads those entries back from OpenSTA and compares them with the schematic's supply ports. Icarus runs the cells' Verilog models, with delays from Liberty, through one sleep and wake cycle of the block. The models have a power-aware form under USE_POWER_PINS, as the kit's do: the header model drives VPWR from SLEEP, switched cells lose their state and drive X while VPWR is low, and the balloon follows VDDC alone. The block bench uses that form and checks cmp_q after wake, and it fails if any always-on net (each isolation-gate output and each aon_dfrtp_1 Q) is X or Z at any time after por_n rises, so a wrong power sequence fails it. Its cases run with bus_clk at 131 kHz, at 50 MHz, and stopped high and stopped low from before the request until after wake_irq. One holds sleep_req high from before a sleep until after wake_irq, then drops it for three lfo_clk cycles and raises it again, and fails unless there are exactly two sleeps. One writes 0x0100 over 0x00FF against the stop request, sweeping the request within 1 ns of each bus_clk edge in steps of at most a third of retention_dff_1's minimum CLK pulse width, and fails on any value other than the old or the new one after wake. One restarts a stopped bus_clk after wake and writes on its first and third edges, and fails unless cmp_ready is low for the first and the third is taken. One powers up and idles for ten lfo_clk cycles without a write, and must pass. One raises sleep_req before any write, and fails unless sleeping stays low for ten lfo_clk cycles and there is exactly one sleep after the first write. Assertions fail if clk_hold rises while the clock gate's latched enable is 1 and bus_clk is running, if the register's CLK is not 0 while VPWR is on between SAVE and the fall of RESTORE, and if SAVE or RESTORE is high while SLEEP is high. The retention_dff_1 model carries a $width check on CLK, so a runt pulse is X, and its balloon follows the slave while SAVE is high. A project check on the synthesised netlist fails unless the dlclkp_1 enable comes from a dfrtp_1 clocked by bus_clk.
+OpenSTA reads both Liberty files with their pg_pin, voltage_map and related_power_pin entries. A test reads those entries back from OpenSTA and compares them with the schematic's supply ports. Icarus runs the cells' Verilog models, with delays from Liberty, through one sleep and wake cycle of the block. The models have a power-aware form under USE_POWER_PINS, as the kit's do: the header model drives VPWR from SLEEP, switched cells lose their state and drive X while VPWR is low, and the balloon follows VDDC alone. The block bench uses that form and checks cmp_q after wake, and it fails if any always-on net (each isolation-gate output and each aon_dfrtp_1 Q) is X or Z at any time after por_n rises, so a wrong power sequence fails it. Its cases run with bus_clk at 131 kHz, at 50 MHz, and stopped high and stopped low from before the request until after wake_irq. One holds sleep_req high from before a sleep until after wake_irq, then drops it for three lfo_clk cycles and raises it again, counts sleeps until 20 lfo_clk cycles after the last wake, and fails unless there are exactly two and the second starts after the request was raised again. One writes 0x0100 over 0x00FF against the stop request, sweeping the request within 1 ns of each bus_clk edge in steps of at most a third of retention_dff_1's minimum CLK pulse width, and fails unless, at each step, the value after wake is the new one when cmp_ready was high before the write edge and the old one when it was not. One restarts a stopped bus_clk after wake and writes on its first and third edges, and fails unless cmp_ready is low for the first and the third is taken. One powers up and idles for ten lfo_clk cycles without a write, and must pass. One raises sleep_req before any write, and fails unless sleeping stays low for ten lfo_clk cycles and there is exactly one sleep after the first write. Assertions fail if clk_hold rises while the clock gate's latched enable is 1 and bus_clk is running, if the register's CLK is not 0 while VPWR is on between SAVE and the fall of RESTORE, and if SAVE or RESTORE is high while SLEEP is high. The retention_dff_1 model detects in its own code a CLK pulse shorter than its minimum width and then drives X from master, slave and Q, because Icarus ignores $width and other timing checks, and a model test gives it a 0.1 ns pulse that must give X. Its balloon follows the slave while SAVE is high. A project check on the synthesised netlist fails unless the dlclkp_1 enable comes from a dfrtp_1 clocked by bus_clk.
 
 ## Characterisation
 
@@ -139,6 +139,9 @@ Each fault that the specification names is a `[[fault]]` entry, added with the p
 | clock gate from lfo_clk | the register clock is gated straight from the state machine by a nand2_1 and an inv_1, as the first plan had it | the Icarus block bench, in the write sweep |
 | SAVE held through SLEEP | the state machine keeps SAVE high while SLEEP is high | the Icarus block bench |
 | loaded flag ignored | the state machine takes a request before the first write | the Icarus block bench, in the request-before-write case |
+| write enable gated early | cmp_we is gated by the first synchroniser stage instead of run | the Icarus block bench, in the write sweep |
+| arms without a sampled low | the state machine arms on release without sampling sleep_req | the Icarus block bench, in the held-high case |
+| isolated sleep_req reads low | the sleep_req isolation gate takes the inverted request, so its clamp reads as no request | the Icarus block bench, in the held-high case |
 
 ## Build and CI
 
