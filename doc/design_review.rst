@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan, ``doc/architecture.md``, is reviewed before design work starts and
-again after each change to it. A reviewer who had no part in the change gets
+The plan, ``doc/architecture.md``, gets a design review before design work
+starts and again after each change to it. A reviewer who had no part in the
+change gets
 the plan and the issue that prompted it, and reports only faults that it can
 show with a failing case. Each finding below names its fix and the test or run
 that covers it. A finding whose test belongs to a later build step names that
@@ -11,7 +12,7 @@ step and stays in this table, and its bench, fault or cell stays in
 
 Findings 1 to 15 come from the review of the first plan. Findings 16 to 18 are
 the cases of the second review (issue 5). Findings from 19 on come from the
-review of the plan as revised for those cases.
+rounds on the plan as revised for those cases, each by a fresh reviewer.
 
 First plan
 ----------
@@ -381,3 +382,83 @@ behavioural Icarus models of its own. The fixes below are in the plan.
        case counts for 20 cycles after the last wake and checks when the
        second sleep starts. Two faults plant the wrong arming.
      - The two arming faults on the held-high case (build step 7).
+
+Fifth round
+-----------
+
+A fresh reviewer worked the plan as fixed for findings 31 to 33, with small
+behavioural Icarus models of its own for findings 34 and 35 and reasoning for
+the rest. The fixes below are in the plan. They have not been through a further
+round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 34
+     - A block that arms on any sampled low passes the held-high case, yet if
+       software drops sleep_req while the clock is stopping and the driver
+       wakes high, it sleeps twice for one request.
+     - high
+     - A low sampled before the release of isolation does not count. A
+       bench case drops sleep_req before isolation and raises it while
+       asleep, and a fault arms on such a low.
+     - The arm-before-isolation fault on that case (build step 7).
+   * - 35
+     - A write sweep kept near the write edge passes the early write-enable
+       fault, which fails only when the request lands between the two edges
+       before the write.
+     - high
+     - The sweep covers the rising bus_clk edges from two before the write
+       edge to one after it.
+     - The early write-enable fault on the write sweep (build step 7).
+   * - 36
+     - The bus_clk flip-flops had a reset only while asleep, so at power-up
+       the written flop could start at 1, set the loaded flag and let a
+       request through before any write.
+     - high
+     - The synchroniser and the written flop are held in reset while por_n is
+       low and for two lfo_clk cycles after, and software waits for
+       cmp_ready before its first write.
+     - Bench case that forces the written flop and run to 1 before por_n
+       rises and must not sleep (build step 7).
+   * - 37
+     - The acknowledgement went from the switched run into always-on flops
+       with no isolation gate, so in sleep a floating input reached the
+       always-on domain.
+     - medium
+     - An isolation NOR2 that takes run itself, so its clamp reads as
+       running and never acknowledges a stop. The loaded flag's gate takes
+       the inverted written flag, so its clamp reads as not written.
+     - The routed domain check and the bench's X check (build step 7).
+   * - 38
+     - A request shorter than one lfo_clk period could be missed, though the
+       port table promised one sleep however long it was held.
+     - medium
+     - Software holds sleep_req high until sleeping rises.
+     - Bench case stepping a request that ends at sleeping over the
+       lfo_clk phase (build step 7).
+   * - 39
+     - A request raised within two cycles of por_n, or by a driver that
+       powers up high, is never taken, and the request-before-write case
+       named no time.
+     - medium
+     - The three-period low also counts from por_n. One case raises the
+       request four cycles after por_n, another at por_n, which must give no
+       sleep.
+     - Those two bench cases (build step 7).
+   * - 40
+     - The header bench needs the routed block, which needs the header, so
+       at build step 3 the finger count could only come from the stand-in
+       that finding 17 rejected.
+     - medium
+     - A provisional finger count at step 3 from a stand-in of the whole
+       load, and the final count and the droop row at step 7 from the
+       routed block.
+     - Header bench on the routed block; the droop row stays pending until
+       then (build step 7).

@@ -75,19 +75,19 @@ The sleep controller (`block/rtl/sleep_ctrl.v`) has the ports below.
 | bus_clk | in | switched | clock of the compare register write port. It either runs at 131 kHz (four times lfo_clk) to 50 MHz, or is stopped from before sleep_req rises until sleeping rises |
 | cmp_we | in | switched | write enable of the compare register |
 | cmp_wdata[15:0] | in | switched | compare value |
-| sleep_req | in | switched | request to enter sleep, isolated and synchronised to lfo_clk inside the block. A request is taken only once the block has sampled sleep_req low after reset or after the last release of isolation, so one request gives one sleep however long software holds it. To make a new request, software holds sleep_req low for at least three lfo_clk periods (92 us) and then raises it. A request made before the first write after por_n stays pending and is taken after that write |
+| sleep_req | in | switched | request to enter sleep, isolated and synchronised to lfo_clk inside the block. A request is taken only once the block has sampled sleep_req low after reset or after the last release of isolation, so one request gives one sleep however long software holds it. Software holds sleep_req high until sleeping rises. To make a new request, software holds sleep_req low for at least three lfo_clk periods (92 us), counted from the release of isolation or from por_n, and then raises it. A request made before the first write after por_n stays pending and is taken after that write |
 | cmp_q[15:0] | out | switched | compare value read back, rated for 30 fF a bit |
 | cmp_ready | out | switched | high while the register clock runs. A write is taken only on a bus_clk edge while cmp_ready is high, so after bus_clk restarts software waits for it, which takes up to three bus_clk edges |
 | wake_irq | out | always-on | asserted for one lfo_clk cycle on wake-up |
 | sleeping | out | always-on | high from isolation to release |
 
-The state machine runs on lfo_clk in the always-on domain. sleep_req reaches it through its isolation gate and two aon_dfrtp_1. The isolation NOR2 takes sleep_req itself, so its output is the inverted request, and both its clamp and the synchronisers' reset value read as a request. The state machine arms after por_n rises, and again after each release of isolation, only once it has sampled a real low of sleep_req, and a request is taken only while it is armed. A request is also refused until the compare register has been written once since por_n rose. The first completed write sets a switched dfrtp_1 that holds until the synchroniser's reset, and that flip-flop sets an always-on loaded flag through an isolation gate and two aon_dfrtp_1. Only por_n clears the loaded flag. Until it is set, the isolation gates between cmp_q and the counter stay closed, so the counter never sees the register's unwritten X. On a request the state machine first stops the register clock. The stop request crosses into bus_clk through two switched flip-flops (dfrtp_1). Their output, run, is the enable of a latch-based clock gate (dlclkp_1) that latches it while bus_clk is low, and it also gates cmp_we inside the bus_clk domain, so the register clock opens and closes only between pulses and the write enable changes only on bus_clk edges. A write is never clipped. run returns to lfo_clk through two aon_dfrtp_1 as the acknowledgement. The state machine goes on after the acknowledgement, or after four lfo_clk cycles without one. Within the bus_clk range of the port table a running bus_clk passes the stop request in at most three of its edges (23 us at 131 kHz), so the acknowledgement arrives before the time-out ends, and the time-out is taken only when bus_clk is stopped and no write is in flight. It then raises clk_hold, an always-on signal that holds the register's CLK low through a switched nor2_1, so CLK is low from the moment VPWR returns, whatever state the clock gate powers up in. Only then does it load the down-counter from the compare register, which no longer changes, assert SAVE for one lfo_clk cycle, lower it, assert the isolation enable, and one cycle later raise SLEEP to open the headers, so SAVE and RESTORE are both low whenever SLEEP is high. While asleep it holds the synchroniser in reset, so run is low when VPWR returns. The counter decrements once per lfo_clk cycle. At zero it lowers SLEEP, waits a fixed number of lfo_clk cycles for VPWR to settle, asserts RESTORE, lowers RESTORE, and one lfo_clk cycle later releases isolation, drops clk_hold and the synchroniser's reset, releases the stop request and pulses wake_irq. CLK may rise once when clk_hold drops, if bus_clk is high and the clock gate powered up open, but run is still low, so the register reloads its own value. run then rises on a bus_clk edge and the clock gate opens on a low phase. Because the register clock is held low through sleep, the master tracks D = Q before the clock resumes. The compare register keeps its value through every sleep, so software writes it once.
+The state machine runs on lfo_clk in the always-on domain. sleep_req reaches it through its isolation gate and two aon_dfrtp_1. The isolation NOR2 takes sleep_req itself, so its output is the inverted request, and both its clamp and the synchronisers' reset value read as a request. The state machine arms after por_n rises, and again after each release of isolation, only once it has sampled a real low of sleep_req after that event. A low sampled before the release does not count, and a request is taken only while it is armed. A request is also refused until the compare register has been written once since por_n rose. The first completed write sets a switched dfrtp_1 that holds until the synchroniser's reset, and that flip-flop sets an always-on loaded flag through an isolation gate and two aon_dfrtp_1. The gate takes the flip-flop's inverted output, so its clamp reads as not written. Only por_n clears the loaded flag. Until it is set, the isolation gates between cmp_q and the counter stay closed, so the counter never sees the register's unwritten X. On a request the state machine first stops the register clock. The stop request crosses into bus_clk through two switched flip-flops (dfrtp_1). Their output, run, is the enable of a latch-based clock gate (dlclkp_1) that latches it while bus_clk is low, and it also gates cmp_we inside the bus_clk domain, so the register clock opens and closes only between pulses and the write enable changes only on bus_clk edges. A write is never clipped. run returns to lfo_clk through an isolation NOR2 and two aon_dfrtp_1 as the acknowledgement. The NOR2 takes run itself, so its clamp reads as running and can never acknowledge a stop. The state machine goes on after the acknowledgement, or after four lfo_clk cycles without one. Within the bus_clk range of the port table a running bus_clk passes the stop request in at most three of its edges (23 us at 131 kHz), so the acknowledgement arrives before the time-out ends, and the time-out is taken only when bus_clk is stopped and no write is in flight. It then raises clk_hold, an always-on signal that holds the register's CLK low through a switched nor2_1, so CLK is low from the moment VPWR returns, whatever state the clock gate powers up in. Only then does it load the down-counter from the compare register, which no longer changes, assert SAVE for one lfo_clk cycle, lower it, assert the isolation enable, and one cycle later raise SLEEP to open the headers, so SAVE and RESTORE are both low whenever SLEEP is high. It holds the synchroniser and the written flip-flop in reset while por_n is low and for two lfo_clk cycles after it rises, and again while asleep, so run and the written flag start low at power-up and whenever VPWR returns. Software waits for cmp_ready before its first write. The counter decrements once per lfo_clk cycle. At zero it lowers SLEEP, waits a fixed number of lfo_clk cycles for VPWR to settle, asserts RESTORE, lowers RESTORE, and one lfo_clk cycle later releases isolation, drops clk_hold and the synchroniser's reset, releases the stop request and pulses wake_irq. CLK may rise once when clk_hold drops, if bus_clk is high and the clock gate powered up open, but run is still low, so the register reloads its own value. run then rises on a bus_clk edge and the clock gate opens on a low phase. Because the register clock is held low through sleep, the master tracks D = Q before the clock resumes. The compare register keeps its value through every sleep, so software writes it once.
 
 The headers are placed by OpenROAD's own power-switch insertion rather than by hand: `set_voltage_domain` names VDDC as the power net and VPWR as the switched power net, `define_power_switch_cell` names header_N with its SLEEP control, SLEEP_ACK acknowledge, VPWR, VDDC and VGND pins, and `define_pdn_grid -power_switch_cell` inserts a header wherever a VPWR rail meets the grid, with `-power_control_network DAISY`. The flow stops on PDN-0223 or PDN-0240, because either means that headers were silently dropped, and it checks that the number of headers equals the VDDC straps times the double rows. The daisy chain turns the headers on one after another, which limits the surge into the discharged domain at wake-up. The grid's straps carry VDDC and VGND, and the rails carry VPWR.
 
 Yosys maps the RTL onto uvhold cells only. The always-on part is mapped onto the always-on cells and the switched part onto the switched cells, by hierarchy, with the library's `dont_use` lists per module. OpenROAD floorplans the block with `uvhold_site` rows, inserts taps at the template's pitch, draws each row's VDDC line as special wiring over the cells' tracks, builds the grid and inserts the headers as above, connects the VDDC lines to the VDDC straps, places, builds the oscillator clock tree from aon_clkbuf cells and the bus clock tree from buf_2, fills every gap, routes, and writes the ODB, DEF and GDS. Fill goes in before global routing, because the router crosses rows on met2 in the gaps, and a fill cell placed there afterwards would short its VDDC stripe to that wire. A project check reads the routed netlist and fails if any always-on cell input comes from a switched cell other than through an isolation gate, or if a buffer of one domain was inserted on a net of the other.
 
-OpenSTA reads both Liberty files with their pg_pin, voltage_map and related_power_pin entries. A test reads those entries back from OpenSTA and compares them with the schematic's supply ports. Icarus runs the cells' Verilog models, with delays from Liberty, through one sleep and wake cycle of the block. The models have a power-aware form under USE_POWER_PINS, as the kit's do: the header model drives VPWR from SLEEP, switched cells lose their state and drive X while VPWR is low, and the balloon follows VDDC alone. The block bench uses that form and checks cmp_q after wake, and it fails if any always-on net (each isolation-gate output and each aon_dfrtp_1 Q) is X or Z at any time after por_n rises, so a wrong power sequence fails it. Its cases run with bus_clk at 131 kHz, at 50 MHz, and stopped high and stopped low from before the request until after wake_irq. One holds sleep_req high from before a sleep until after wake_irq, then drops it for three lfo_clk cycles and raises it again, counts sleeps until 20 lfo_clk cycles after the last wake, and fails unless there are exactly two and the second starts after the request was raised again. One writes 0x0100 over 0x00FF against the stop request, sweeping the request within 1 ns of each bus_clk edge in steps of at most a third of retention_dff_1's minimum CLK pulse width, and fails unless, at each step, the value after wake is the new one when cmp_ready was high before the write edge and the old one when it was not. One restarts a stopped bus_clk after wake and writes on its first and third edges, and fails unless cmp_ready is low for the first and the third is taken. One powers up and idles for ten lfo_clk cycles without a write, and must pass. One raises sleep_req before any write, and fails unless sleeping stays low for ten lfo_clk cycles and there is exactly one sleep after the first write. Assertions fail if clk_hold rises while the clock gate's latched enable is 1 and bus_clk is running, if the register's CLK is not 0 while VPWR is on between SAVE and the fall of RESTORE, and if SAVE or RESTORE is high while SLEEP is high. The retention_dff_1 model detects in its own code a CLK pulse shorter than its minimum width and then drives X from master, slave and Q, because Icarus ignores $width and other timing checks, and a model test gives it a 0.1 ns pulse that must give X. Its balloon follows the slave while SAVE is high. A project check on the synthesised netlist fails unless the dlclkp_1 enable comes from a dfrtp_1 clocked by bus_clk.
+OpenSTA reads both Liberty files with their pg_pin, voltage_map and related_power_pin entries. A test reads those entries back from OpenSTA and compares them with the schematic's supply ports. Icarus runs the cells' Verilog models, with delays from Liberty, through one sleep and wake cycle of the block. The models have a power-aware form under USE_POWER_PINS, as the kit's do: the header model drives VPWR from SLEEP, switched cells lose their state and drive X while VPWR is low, and the balloon follows VDDC alone. The block bench uses that form and checks cmp_q after wake, and it fails if any always-on net (each isolation-gate output and each aon_dfrtp_1 Q) is X or Z at any time after por_n rises, so a wrong power sequence fails it. Its cases run with bus_clk at 131 kHz, at 50 MHz, and stopped high and stopped low from before the request until after wake_irq. One holds sleep_req high from before a sleep until after wake_irq, then drops it for three lfo_clk cycles and raises it again, counts sleeps until 20 lfo_clk cycles after the last wake, and fails unless there are exactly two and the second starts after the request was raised again. One writes 0x0100 over 0x00FF against the stop request, sweeping the request within 1 ns of each rising bus_clk edge from two before the write edge to one after it in steps of at most a third of retention_dff_1's minimum CLK pulse width, and fails unless, at each step, the value after wake is the new one when cmp_ready was high before the write edge and the old one when it was not. One restarts a stopped bus_clk after wake and writes on its first and third edges, and fails unless cmp_ready is low for the first and the third is taken. One powers up and idles for ten lfo_clk cycles without a write, and must pass. One raises sleep_req four lfo_clk cycles after por_n, before any write, and fails unless sleeping stays low for ten lfo_clk cycles and there is exactly one sleep after the first write. One raises sleep_req at por_n and holds it, and fails on any sleep. One drops sleep_req after the request is taken and before isolation, raises it again while asleep, and fails unless there is exactly one sleep. Assertions fail if clk_hold rises while the clock gate's latched enable is 1 and bus_clk is running, if the register's CLK is not 0 while VPWR is on between SAVE and the fall of RESTORE, and if SAVE or RESTORE is high while SLEEP is high. The retention_dff_1 model detects in its own code a CLK pulse shorter than its minimum width and then drives X from master, slave and Q, because Icarus ignores $width and other timing checks, and a model test gives it a 0.1 ns pulse that must give X. Its balloon follows the slave while SAVE is high. A project check on the synthesised netlist fails unless the dlclkp_1 enable comes from a dfrtp_1 clocked by bus_clk.
 
 ## Characterisation
 
@@ -108,7 +108,7 @@ Verilog models take their specify delays from the Liberty file, through a genera
 
 ## Verification
 
-`signoff/uvhold.toml` configures the library. It includes `signoff/uvhold.limits.toml`, the specification's part, which is locked in `../shared/lock` and copied into the project unchanged. The project file holds the cell list, paths, benches and faults. CI runs `signoff run signoff/uvhold.toml` whole on what it has just built.
+`signoff/uvhold.toml` configures the library. It includes `signoff/uvhold.limits.toml`, the specification's locked part, copied into the project unchanged. The project file holds the cell list, paths, benches and faults. CI runs `signoff run signoff/uvhold.toml` whole on what it has just built.
 
 Corners are the kit's typical and slow cases: `tt_025C_1v80` (tt, 1.80 V, 25 C) and `ss_100C_1v60` (ss, 1.60 V, 100 C). The next release adds a fast corner and -40 to 125 C.
 
@@ -122,7 +122,7 @@ The specification's own benches, in `benches/`, are run by signoff at every corn
 | lector | leakage for each input vector, node a and b voltages, 50% delays and 90% settling times of LECTOR, plain and kit NAND2, stack-node voltage and `vth_ln_1_plus_n` | printed only |
 | clock_buffers | rise and fall delays, their balance, input capacitance | printed only |
 
-The retention bench drives the headers' SLEEP pin, not an ideal switch, and loads VPWR with the extracted switched domain (16 retention flip-flops and their write logic), never a current source. It sleeps for the longest interval, 0xFFFF lfo_clk cycles (2 s), because a latch on a 0 V rail keeps its data for about 1 ms at ss and up to 1 s at tt, and a shorter sleep would let a balloon on VPWR pass. The header bench loads VPWR with the routed block's whole switched netlist, extracted with its wiring: the compare register and its write logic, the buf_2 bus clock tree, 30 fF on each cmp_q port, and the resistance of the met1 VPWR rails between the headers and every cell. It writes 0x0000 and then 0xFFFF at the bus clock's highest rate, and droop_mv is VDDC minus the lowest VPWR at any cell's rail. The header's finger count and instance count are set from this run on the routed block, never from the register alone. The header, the retention flop and every cell that these two benches instantiate are extracted with resistance (`parasitics = "rc"`), because diffusion contacts and li1 add 14 to 18% to a header's resistance.
+The retention bench drives the headers' SLEEP pin, not an ideal switch, and loads VPWR with the extracted switched domain (16 retention flip-flops and their write logic), never a current source. It sleeps for the longest interval, 0xFFFF lfo_clk cycles (2 s), because a latch on a 0 V rail keeps its data for about 1 ms at ss and up to 1 s at tt, and a shorter sleep would let a balloon on VPWR pass. The header bench loads VPWR with the routed block's whole switched netlist, extracted with its wiring: the compare register and its write logic, the buf_2 bus clock tree, 30 fF on each cmp_q port, and the resistance of the met1 VPWR rails between the headers and every cell. It writes 0x0000 and then 0xFFFF at the bus clock's highest rate, and droop_mv is VDDC minus the lowest VPWR at any cell's rail. Until the block is routed, at build step 3, the bench runs on a stand-in of the same load (the switched cells' schematic netlists, the stated port loads and a rail resistance estimated from the floorplan) and sets a provisional finger count. The finger count and instance count are then set again at build step 7 from the run on the routed block, never from the register alone, and the droop row stays pending until that run meets it. The header, the retention flop and every cell that these two benches instantiate are extracted with resistance (`parasitics = "rc"`), because diffusion contacts and li1 add 14 to 18% to a header's resistance.
 
 Each fault that the specification names is a `[[fault]]` entry, added with the part that it tests. Each is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug.
 
@@ -142,6 +142,7 @@ Each fault that the specification names is a `[[fault]]` entry, added with the p
 | write enable gated early | cmp_we is gated by the first synchroniser stage instead of run | the Icarus block bench, in the write sweep |
 | arms without a sampled low | the state machine arms on release without sampling sleep_req | the Icarus block bench, in the held-high case |
 | isolated sleep_req reads low | the sleep_req isolation gate takes the inverted request, so its clamp reads as no request | the Icarus block bench, in the held-high case |
+| arms on a low before isolation | the state machine counts a low of sleep_req sampled before the release of isolation | the Icarus block bench, in the case that drops sleep_req before isolation |
 
 ## Build and CI
 
@@ -162,11 +163,11 @@ CI must end within 60 minutes on a two-core machine. Budget, to be measured and 
 
 1. Template, tap, fill, inv_1 and lector_inv_1, drawn and signed off for DRC, LVS, LEF, abutment and originality in CI.
 2. The characteriser, Liberty at both corners and Verilog models for those cells, with its tests and the kit reference run.
-3. The header and its droop and leakage bench.
+3. The header and its droop and leakage bench, on a stand-in load, with a provisional finger count.
 4. The retention flip-flop with its sequential arcs and the retention and clock-load benches.
 5. LECTOR NAND2 and NOR2, the plain NAND2 and NOR2, and the LECTOR study.
 6. Always-on clock buffers at two drives, buf_2, tie_1, aon_dfrtp_1, dfrtp_1 and dlclkp_1, with datasheets.
-7. The block: RTL and bench, mapping, place and route, the routed check, the domain check and the pg_pin read-back.
+7. The block: RTL and bench, mapping, place and route, the routed check, the domain check and the pg_pin read-back, and the header bench again on the routed block, which sets the final finger count.
 8. The next release: DT-LECTOR in deep n-well for supplies that keep the body diode off, a footer switch and characterisation from -40 to 125 C.
 
 ## Risks
@@ -183,4 +184,4 @@ CI must end within 60 minutes on a two-core machine. Budget, to be measured and 
 
 ## Review
 
-This plan was reviewed before any design work, and again after each change. Every finding, with its failing case, its fix and the test or run that covers it, is in `doc/design_review.rst`, and each finding is part of the build step that it touches. The specification's rows and corners above are locked in `signoff/uvhold.limits.toml`.
+This plan had a design review before any design work, and its changes have had further rounds since. The fixes of the last round have not had one yet. Every finding, with its failing case, its fix and the test or run that covers it, is in `doc/design_review.rst`, and each finding is part of the build step that it touches. The specification's rows and corners above are locked in `signoff/uvhold.limits.toml`.
