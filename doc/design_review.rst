@@ -388,8 +388,7 @@ Fifth round
 
 A fresh reviewer worked the plan as fixed for findings 31 to 33, with small
 behavioural Icarus models of its own for findings 34 and 35 and reasoning for
-the rest. The fixes below are in the plan. They have not been through a further
-round.
+the rest. The fixes below are in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -462,3 +461,54 @@ round.
        routed block.
      - Header bench on the routed block; the droop row stays pending until
        then (build step 7).
+
+Sixth round
+-----------
+
+A fresh reviewer worked the plan as fixed for findings 34 to 40, with a
+behavioural Icarus model of the plan's logic. The fixes below are in the plan.
+They have not been through a further round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 41
+     - With sleep_req high from por_n and no write, the loaded flag alone
+       blocks a sleep, so the case passes a block whose armed flag resets to
+       1. Once software writes, that block sleeps without ever seeing a low.
+     - high
+     - The case writes on the first cmp_ready and fails on any sleep within
+       20 lfo_clk cycles after the write. A fault resets the armed flag to 1.
+     - The arms-at-por_n fault on that case (build step 7).
+   * - 42
+     - No case measured the sleep, so a block that loads the counter when it
+       takes the request, before the clock stops, passes the write sweep
+       with the right cmp_q while sleeping for the old value.
+     - high
+     - Every case fails unless the time SLEEP is high equals the value read
+       back after wake plus the settling wait. A fault loads the counter at
+       the request.
+     - The counter-at-request fault on the write sweep (build step 7).
+   * - 43
+     - A block without the sleep_req isolation gate passes every bench case,
+       because the bench drives sleep_req to a level while VPWR is off, and
+       the domain check looked only at switched cells, not ports.
+     - high
+     - Every case drives each switched input port to X while VPWR is low, the
+       re-raise happens after VPWR returns, and the domain check treats
+       switched-domain ports as switched drivers. A fault removes the gate.
+     - The isolation-removed fault on the X check and the domain check
+       (build step 7).
+   * - 44
+     - The provisional header run of build step 3 named switched cells and a
+       floorplan that do not exist until steps 4 to 7.
+     - medium
+     - The stand-in load uses the kit's cells and a rail resistance
+       calculated from the template's rail width.
+     - Header bench at build step 3 on a tree holding only steps 1 and 2.

@@ -85,9 +85,9 @@ The state machine runs on lfo_clk in the always-on domain. sleep_req reaches it 
 
 The headers are placed by OpenROAD's own power-switch insertion rather than by hand: `set_voltage_domain` names VDDC as the power net and VPWR as the switched power net, `define_power_switch_cell` names header_N with its SLEEP control, SLEEP_ACK acknowledge, VPWR, VDDC and VGND pins, and `define_pdn_grid -power_switch_cell` inserts a header wherever a VPWR rail meets the grid, with `-power_control_network DAISY`. The flow stops on PDN-0223 or PDN-0240, because either means that headers were silently dropped, and it checks that the number of headers equals the VDDC straps times the double rows. The daisy chain turns the headers on one after another, which limits the surge into the discharged domain at wake-up. The grid's straps carry VDDC and VGND, and the rails carry VPWR.
 
-Yosys maps the RTL onto uvhold cells only. The always-on part is mapped onto the always-on cells and the switched part onto the switched cells, by hierarchy, with the library's `dont_use` lists per module. OpenROAD floorplans the block with `uvhold_site` rows, inserts taps at the template's pitch, draws each row's VDDC line as special wiring over the cells' tracks, builds the grid and inserts the headers as above, connects the VDDC lines to the VDDC straps, places, builds the oscillator clock tree from aon_clkbuf cells and the bus clock tree from buf_2, fills every gap, routes, and writes the ODB, DEF and GDS. Fill goes in before global routing, because the router crosses rows on met2 in the gaps, and a fill cell placed there afterwards would short its VDDC stripe to that wire. A project check reads the routed netlist and fails if any always-on cell input comes from a switched cell other than through an isolation gate, or if a buffer of one domain was inserted on a net of the other.
+Yosys maps the RTL onto uvhold cells only. The always-on part is mapped onto the always-on cells and the switched part onto the switched cells, by hierarchy, with the library's `dont_use` lists per module. OpenROAD floorplans the block with `uvhold_site` rows, inserts taps at the template's pitch, draws each row's VDDC line as special wiring over the cells' tracks, builds the grid and inserts the headers as above, connects the VDDC lines to the VDDC straps, places, builds the oscillator clock tree from aon_clkbuf cells and the bus clock tree from buf_2, fills every gap, routes, and writes the ODB, DEF and GDS. Fill goes in before global routing, because the router crosses rows on met2 in the gaps, and a fill cell placed there afterwards would short its VDDC stripe to that wire. A project check reads the routed netlist and fails if any always-on cell input comes from a switched cell or a switched-domain port other than through an isolation gate, or if a buffer of one domain was inserted on a net of the other.
 
-OpenSTA reads both Liberty files with their pg_pin, voltage_map and related_power_pin entries. A test reads those entries back from OpenSTA and compares them with the schematic's supply ports. Icarus runs the cells' Verilog models, with delays from Liberty, through one sleep and wake cycle of the block. The models have a power-aware form under USE_POWER_PINS, as the kit's do: the header model drives VPWR from SLEEP, switched cells lose their state and drive X while VPWR is low, and the balloon follows VDDC alone. The block bench uses that form and checks cmp_q after wake, and it fails if any always-on net (each isolation-gate output and each aon_dfrtp_1 Q) is X or Z at any time after por_n rises, so a wrong power sequence fails it. Its cases run with bus_clk at 131 kHz, at 50 MHz, and stopped high and stopped low from before the request until after wake_irq. One holds sleep_req high from before a sleep until after wake_irq, then drops it for three lfo_clk cycles and raises it again, counts sleeps until 20 lfo_clk cycles after the last wake, and fails unless there are exactly two and the second starts after the request was raised again. One writes 0x0100 over 0x00FF against the stop request, sweeping the request within 1 ns of each rising bus_clk edge from two before the write edge to one after it in steps of at most a third of retention_dff_1's minimum CLK pulse width, and fails unless, at each step, the value after wake is the new one when cmp_ready was high before the write edge and the old one when it was not. One restarts a stopped bus_clk after wake and writes on its first and third edges, and fails unless cmp_ready is low for the first and the third is taken. One powers up and idles for ten lfo_clk cycles without a write, and must pass. One raises sleep_req four lfo_clk cycles after por_n, before any write, and fails unless sleeping stays low for ten lfo_clk cycles and there is exactly one sleep after the first write. One raises sleep_req at por_n and holds it, and fails on any sleep. One drops sleep_req after the request is taken and before isolation, raises it again while asleep, and fails unless there is exactly one sleep. Assertions fail if clk_hold rises while the clock gate's latched enable is 1 and bus_clk is running, if the register's CLK is not 0 while VPWR is on between SAVE and the fall of RESTORE, and if SAVE or RESTORE is high while SLEEP is high. The retention_dff_1 model detects in its own code a CLK pulse shorter than its minimum width and then drives X from master, slave and Q, because Icarus ignores $width and other timing checks, and a model test gives it a 0.1 ns pulse that must give X. Its balloon follows the slave while SAVE is high. A project check on the synthesised netlist fails unless the dlclkp_1 enable comes from a dfrtp_1 clocked by bus_clk.
+OpenSTA reads both Liberty files with their pg_pin, voltage_map and related_power_pin entries. A test reads those entries back from OpenSTA and compares them with the schematic's supply ports. Icarus runs the cells' Verilog models, with delays from Liberty, through one sleep and wake cycle of the block. The models have a power-aware form under USE_POWER_PINS, as the kit's do: the header model drives VPWR from SLEEP, switched cells lose their state and drive X while VPWR is low, and the balloon follows VDDC alone. The block bench uses that form and checks cmp_q after wake, and it fails if any always-on net (each isolation-gate output and each aon_dfrtp_1 Q) is X or Z at any time after por_n rises, so a wrong power sequence fails it. Its cases run with bus_clk at 131 kHz, at 50 MHz, and stopped high and stopped low from before the request until after wake_irq. One holds sleep_req high from before a sleep until after wake_irq, then drops it for three lfo_clk cycles and raises it again, counts sleeps until 20 lfo_clk cycles after the last wake, and fails unless there are exactly two and the second starts after the request was raised again. One writes 0x0100 over 0x00FF against the stop request, sweeping the request within 1 ns of each rising bus_clk edge from two before the write edge to one after it in steps of at most a third of retention_dff_1's minimum CLK pulse width, and fails unless, at each step, the value after wake is the new one when cmp_ready was high before the write edge and the old one when it was not. One restarts a stopped bus_clk after wake and writes on its first and third edges, and fails unless cmp_ready is low for the first and the third is taken. One powers up and idles for ten lfo_clk cycles without a write, and must pass. One raises sleep_req four lfo_clk cycles after por_n, before any write, and fails unless sleeping stays low for ten lfo_clk cycles and there is exactly one sleep after the first write. One raises sleep_req at por_n and holds it, writes on the first cmp_ready, and fails on any sleep within 20 lfo_clk cycles after the write. One drops sleep_req after the request is taken and before isolation, raises it again after VPWR returns and before isolation is released, and fails unless there is exactly one sleep. Every case drives each switched input port to X while VPWR is low, and every case measures how long SLEEP stays high and fails unless that equals the value read back after wake plus the fixed settling wait. Assertions fail if clk_hold rises while the clock gate's latched enable is 1 and bus_clk is running, if the register's CLK is not 0 while VPWR is on between SAVE and the fall of RESTORE, and if SAVE or RESTORE is high while SLEEP is high. The retention_dff_1 model detects in its own code a CLK pulse shorter than its minimum width and then drives X from master, slave and Q, because Icarus ignores $width and other timing checks, and a model test gives it a 0.1 ns pulse that must give X. Its balloon follows the slave while SAVE is high. A project check on the synthesised netlist fails unless the dlclkp_1 enable comes from a dfrtp_1 clocked by bus_clk.
 
 ## Characterisation
 
@@ -122,7 +122,7 @@ The specification's own benches, in `benches/`, are run by signoff at every corn
 | lector | leakage for each input vector, node a and b voltages, 50% delays and 90% settling times of LECTOR, plain and kit NAND2, stack-node voltage and `vth_ln_1_plus_n` | printed only |
 | clock_buffers | rise and fall delays, their balance, input capacitance | printed only |
 
-The retention bench drives the headers' SLEEP pin, not an ideal switch, and loads VPWR with the extracted switched domain (16 retention flip-flops and their write logic), never a current source. It sleeps for the longest interval, 0xFFFF lfo_clk cycles (2 s), because a latch on a 0 V rail keeps its data for about 1 ms at ss and up to 1 s at tt, and a shorter sleep would let a balloon on VPWR pass. The header bench loads VPWR with the routed block's whole switched netlist, extracted with its wiring: the compare register and its write logic, the buf_2 bus clock tree, 30 fF on each cmp_q port, and the resistance of the met1 VPWR rails between the headers and every cell. It writes 0x0000 and then 0xFFFF at the bus clock's highest rate, and droop_mv is VDDC minus the lowest VPWR at any cell's rail. Until the block is routed, at build step 3, the bench runs on a stand-in of the same load (the switched cells' schematic netlists, the stated port loads and a rail resistance estimated from the floorplan) and sets a provisional finger count. The finger count and instance count are then set again at build step 7 from the run on the routed block, never from the register alone, and the droop row stays pending until that run meets it. The header, the retention flop and every cell that these two benches instantiate are extracted with resistance (`parasitics = "rc"`), because diffusion contacts and li1 add 14 to 18% to a header's resistance.
+The retention bench drives the headers' SLEEP pin, not an ideal switch, and loads VPWR with the extracted switched domain (16 retention flip-flops and their write logic), never a current source. It sleeps for the longest interval, 0xFFFF lfo_clk cycles (2 s), because a latch on a 0 V rail keeps its data for about 1 ms at ss and up to 1 s at tt, and a shorter sleep would let a balloon on VPWR pass. The header bench loads VPWR with the routed block's whole switched netlist, extracted with its wiring: the compare register and its write logic, the buf_2 bus clock tree, 30 fF on each cmp_q port, and the resistance of the met1 VPWR rails between the headers and every cell. It writes 0x0000 and then 0xFFFF at the bus clock's highest rate, and droop_mv is VDDC minus the lowest VPWR at any cell's rail. Until the block is routed, at build step 3, the bench runs on a stand-in of the same load built from the kit's cells, because the project's own switched cells do not exist yet: sixteen sky130_fd_sc_hd__dfrtp_1, a dlclkp_1, buf_2, nor2_1 and inv_1 of the kit, the stated port loads, and a rail resistance calculated from the template's met1 rail width over the block's planned row length. It sets a provisional finger count. The finger count and instance count are then set again at build step 7 from the run on the routed block, never from the register alone, and the droop row stays pending until that run meets it. The header, the retention flop and every cell that these two benches instantiate are extracted with resistance (`parasitics = "rc"`), because diffusion contacts and li1 add 14 to 18% to a header's resistance.
 
 Each fault that the specification names is a `[[fault]]` entry, added with the part that it tests. Each is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug.
 
@@ -143,6 +143,9 @@ Each fault that the specification names is a `[[fault]]` entry, added with the p
 | arms without a sampled low | the state machine arms on release without sampling sleep_req | the Icarus block bench, in the held-high case |
 | isolated sleep_req reads low | the sleep_req isolation gate takes the inverted request, so its clamp reads as no request | the Icarus block bench, in the held-high case |
 | arms on a low before isolation | the state machine counts a low of sleep_req sampled before the release of isolation | the Icarus block bench, in the case that drops sleep_req before isolation |
+| arms at por_n | the armed flag resets to 1 | the Icarus block bench, in the case that raises sleep_req at por_n |
+| counter loaded at request | the state machine loads the down-counter when it takes the request, before the clock stops | the Icarus block bench, in the write sweep's sleep length |
+| sleep_req isolation removed | sleep_req goes to its synchroniser without the isolation gate | the Icarus block bench's X check and the routed domain check |
 
 ## Build and CI
 
