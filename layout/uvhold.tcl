@@ -10,7 +10,9 @@ namespace eval uv {
     variable units_per_um 0
 }
 
-# Draw a box in microns
+# Draw a box in microns. Magic's commands are called as magic::NAME
+# throughout, because the global names return an empty error inside a
+# namespace procedure.
 proc uv::box {x1 y1 x2 y2} {
     magic::box ${x1}um ${y1}um ${x2}um ${y2}um
 }
