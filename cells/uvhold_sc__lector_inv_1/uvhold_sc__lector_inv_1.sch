@@ -58,7 +58,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -320 0 0 {name=LT1
-W=1.0
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -73,7 +73,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=LT2
 W=0.65
-L=0.5
+L=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

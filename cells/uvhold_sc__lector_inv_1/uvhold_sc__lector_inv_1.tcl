@@ -1,8 +1,8 @@
 # uvhold_sc__lector_inv_1 layout
 
 # Size the leakage-control transistors, as chosen in doc/lector.rst
-set lt1_width 1.0
-set lt2_length 0.5
+set lt1_width 1.5
+set lt2_length 1.0
 
 # Place the columns: source, A gate, middle node, LT gate, drain
 set source_x 0.39
@@ -27,13 +27,18 @@ foreach x [list $source_x $middle_x $bottom_drain_x] {
     uv::diffusion_contact n $x $n_bottom $n_top
 }
 
-# Place the pull-up MP and LT1, whose widths may differ
-set p_bottom 2.40
-set mp_top 3.40
+# Place the pull-up MP and the wider LT1
+set p_bottom 2.22
+set mp_top [expr {$p_bottom + 1.0}]
 set lt1_top [expr {$p_bottom + $lt1_width}]
-set shared_top [expr {min($mp_top, $lt1_top)}]
+if {$lt1_width < 1.0 || $lt1_top > 3.75} {
+    error "LT1 width $lt1_width is outside the 1.0 to 1.53 um that this layout fits"
+}
+set shared_top $mp_top
 uv::diffusion p 0.35 $p_bottom [expr {$middle_x + 0.21}] $mp_top
-uv::diffusion p $middle_x $p_bottom [expr {$top_drain_x + 0.21}] $lt1_top
+
+# Start LT1's taller diffusion clear of MP's poly end
+uv::diffusion p [expr {$middle_x + 0.02}] $p_bottom [expr {$top_drain_x + 0.21}] $lt1_top
 uv::gate pfethvt $gate_x 0.15 $p_bottom $mp_top
 uv::gate pfethvt $lt_x 0.15 $p_bottom $lt1_top
 uv::diffusion_contact p $source_x $p_bottom $mp_top
@@ -42,6 +47,7 @@ uv::diffusion_contact p $top_drain_x $p_bottom $lt1_top
 
 # Tie MN to VGND and MP to the VDDC track, never to the VPWR rail
 uv::paint locali $source_x 0.0 [expr {$source_x + 0.17}] 0.40
+uv::paint locali $source_x $p_bottom [expr {$source_x + 0.17}] [expr {$template::vddc_y + 0.17}]
 uv::mcon 0.475 $template::vddc_y
 uv::via1 0.475 $template::vddc_y
 
@@ -53,18 +59,18 @@ uv::paint locali 0.145 1.365 0.57 1.695
 uv::pin A 0 4 input
 
 # Drive LT1's gate from node b
-uv::paint poly $lt_x 1.785 [expr {$lt_x + 0.15}] [expr {$p_bottom - 0.13}]
-uv::poly_contact 1.12 1.95
-uv::paint locali $middle_x [expr {$n_top + 0.02}] [expr {$middle_x + 0.17}] 2.115
-uv::paint locali $middle_x 1.785 1.205 2.115
+uv::paint poly $lt_x 1.695 [expr {$lt_x + 0.15}] [expr {$p_bottom - 0.13}]
+uv::poly_contact 1.12 1.86
+uv::paint locali $middle_x [expr {$n_top + 0.02}] [expr {$middle_x + 0.17}] 2.025
+uv::paint locali $middle_x 1.695 1.205 2.025
 
 # Drive LT2's gate from node a over a met1 jumper
-uv::paint poly 1.165 [expr {$n_top + 0.13}] 1.435 1.495
-uv::poly_contact 1.30 1.33
+uv::paint poly 1.165 [expr {$n_top + 0.13}] 1.435 1.485
+uv::poly_contact 1.30 1.32
 uv::mcon [expr {$middle_x + 0.085}] 2.65
-uv::mcon 1.30 1.33
-uv::paint metal1 0.76 1.215 1.05 2.765
-uv::paint metal1 0.76 1.215 1.445 1.445
+uv::mcon 1.30 1.32
+uv::paint metal1 0.76 1.205 1.05 2.765
+uv::paint metal1 0.76 1.205 1.445 1.435
 
 # Join the drains into Y on the nearest track to the right
 set column [expr {int(ceil(($bottom_drain_x + 0.085 - $template::vtrack_first) / $template::vtrack_pitch - 1e-9))}]
