@@ -512,3 +512,31 @@ They have not been through a further round.
      - The stand-in load uses the kit's cells and a rail resistance
        calculated from the template's rail width.
      - Header bench at build step 3 on a tree holding only steps 1 and 2.
+
+Found in this step
+------------------
+
+The LECTOR sizing sweep of ``doc/lector.rst`` showed one more fault in the
+plan's text. The plan has been corrected. The correction has not been through a
+review round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 45
+     - The plan said that a LECTOR output falls as fast as the plain gate's.
+       With LT2 at 1.0 um, the chosen size, the 50% fall delay into 20 fF is
+       0.718 ns against 0.093 ns for the plain inverter at tt, and 1.303 ns
+       against 0.132 ns at ss.
+     - low
+     - The plan now says that the fall takes about a nanosecond, several
+       times the plain gate's. Isolation clamps still clamp through the
+       pull-down, which is far faster than the rise.
+     - The sweep of ``doc/lector.rst`` (this step); the characteriser's fall
+       tables (issue 3).

@@ -11,7 +11,7 @@ The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, 
 | uvhold_sc__tap_1 | both | 1 | 1.877 | ties the n-well to VDDC and the p-well to VGND |
 | uvhold_sc__fill_1, _2, _4, _8 | none | 1, 2, 4, 8 | 1.877 a site | row fill |
 | uvhold_sc__inv_1 | switched (VPWR) | 3 | 5.630 | Y = !A |
-| uvhold_sc__lector_inv_1 | always-on (VDDC) | 5 | 9.384 | Y = !A, LECTOR low-leakage form |
+| uvhold_sc__lector_inv_1 | always-on (VDDC) | 6 | 11.261 | Y = !A, LECTOR low-leakage form |
 
 Cells not yet built are listed in `signoff/pending`.
 

@@ -58,7 +58,7 @@ Names follow the kit's pattern, `uvhold_sc__FUNCTION_DRIVE`. Each cell lives in 
 
 A LECTOR gate places two cross-driven leakage-control transistors between its pull-up and pull-down networks. LT1 (pfet_01v8_hvt) sits between the pull-up network (node a) and the output, LT2 (nfet_01v8 at a longer L) between the output and the pull-down network (node b). The gate of LT1 is node b and the gate of LT2 is node a, so one of them is always near cut-off. The pull-up and pull-down networks use the same devices and sizes as the plain gate of the same function, which makes the plain gate a fair reference.
 
-A LECTOR output falls as fast as the plain gate's but rises slowly. While it rises, node b follows it through LT2 only up to about VDD - Vtn(LT2), which leaves the hvt LT1 near its threshold, so the last part of the swing runs on subthreshold current. With kit inv_1 sizes and 5 fF the output reaches 50% in about 0.5 ns but 90% only after about 0.4 us at tt. The output still reaches the full rail, and the always-on logic runs at 32.768 kHz, so this is acceptable there, but it sets three rules. LECTOR outputs never drive a clock, reset, SAVE, RESTORE, SLEEP or the isolation enable, which come from flip-flops or aon_clkbuf cells. LECTOR cells get their logic step and max_transition from the tt 90% settling time at the largest load. The LT sizes (LT1 width, LT2 length) are chosen by measuring that settling time against leakage, and the study reports the choice.
+A LECTOR output falls within about a nanosecond, several times slower than the plain gate because LT2 is long and in series, and rises slowly. While it rises, node b follows it through LT2 only up to about VDD - Vtn(LT2), which leaves the hvt LT1 near its threshold, so the last part of the swing runs on subthreshold current. With kit inv_1 sizes and 5 fF the output reaches 50% in about 0.5 ns but 90% only after about 0.4 us at tt. The output still reaches the full rail, and the always-on logic runs at 32.768 kHz, so this is acceptable there, but it sets three rules. LECTOR outputs never drive a clock, reset, SAVE, RESTORE, SLEEP or the isolation enable, which come from flip-flops or aon_clkbuf cells. LECTOR cells get their logic step and max_transition from the tt 90% settling time at the largest load. The LT sizes (LT1 width, LT2 length) are chosen by measuring that settling time against leakage, and the study reports the choice.
 
 The retention flip-flop is a master-slave flip-flop on VPWR with a balloon latch on VDDC. CLK drives one local inverter no larger than 0.42/0.64 um, whose output and a second inverter drive the master and slave gates and nothing else, so CLK's load stays below the kit dfrtp_1's. SAVE copies the slave into the balloon. RESTORE drives the balloon value back into the slave while CLK is held low, and the balloon's own inverters, SAVE and RESTORE buffers sit on VDDC. The datasheet states that CLK must be low from SAVE until RESTORE has fallen. With SAVE and RESTORE low the balloon is isolated from the slave, so a collapsing VPWR cannot reach it. The flop has no reset, because the compare register is loaded by software before its first use and a reset would have to spare the balloon.
 
