@@ -9,7 +9,7 @@ LAYOUT_SOURCES := layout/uvhold.tcl layout/build.tcl layout/build_all.sh layout/
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/uvhold_site.lef
 
-.PHONY: all cells netlists layouts views extract signoff test clean
+.PHONY: all cells netlists layouts views extract signoff study-check test clean
 
 all: cells
 
@@ -41,8 +41,16 @@ extract: cells
 signoff: cells
 	signoff run $(CONFIG)
 
+# Measure the LECTOR study's chosen pair a second way
+study-check:
+	mkdir -p build/study/lector_sizing/settle
+	set -o pipefail; cd build/study/lector_sizing/settle && ngspice -b ../../../../study/lector_sizing/leakage_settle.sp | grep leakage_settle
+	tclsh study/lector_sizing/crosscheck.tcl 1.5 1.0 20f 6e-6
+
 test: cells
 	time $(PYTHON_EXE) tests/test_template.py
+	time tclsh tests/test_study.tcl
+	time $(MAKE) study-check
 	time signoff run $(CONFIG)
 
 clean:

@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 set out [file join $root build study lector_sizing]
+source [file join $here choose.tcl]
 
 set corners {
     tt {lib tt temp 25 vdd 1.80}
@@ -253,36 +254,17 @@ if {"tt" ni $chosen || "ss" ni $chosen} {
     puts "\nNo choice made: the rule needs both tt and ss"
     exit 0
 }
-foreach corner {tt ss} {
-    set least {}
-    foreach point [lrange $points 0 end-1] {
-        set value [mean [dict get $results $corner leak $point]]
-        if {$least eq "" || $value < $least} {
-            set least $value
-        }
-    }
-    dict set floor $corner $least
+set candidates [lrange $points 0 end-1]
+if {[catch {lector::choose $results $candidates} best]} {
+    fail "no choice made: $best"
 }
-# Keep LT1 to one finger, which holds at most 1.53 um of p-diffusion in the cell
-set one_finger 1.53
-set best {}
-foreach point [lrange $points 0 end-1] {
-    set eligible [expr {[lindex $point 1] <= $one_finger}]
-    foreach corner {tt ss} {
-        if {[mean [dict get $results $corner leak $point]] > 1.1 * [dict get $floor $corner]} {
-            set eligible 0
-        }
-    }
-    set t90 [lindex [dict get $results tt tran [concat $point 20f]] 2]
-    if {$eligible && ($best eq "" || $t90 < [lindex $best 1])} {
-        set best [list $point $t90]
-    }
-}
-puts [format "\nLeast mean leakage: tt %s pA, ss %s pA; limit 1.1 times each" \
-    [pico [dict get $floor tt]] [pico [dict get $floor ss]]]
+puts [format "\nLeast mean leakage: tt %s pA, ss %s pA; limit %s times each" \
+    [pico [lector::least_leakage $results $candidates tt]] \
+    [pico [lector::least_leakage $results $candidates ss]] $lector::limit]
 if {$best eq ""} {
     puts "No one-finger pair is within 10% of the least mean leakage at both corners"
     exit 1
 }
-lassign [lindex $best 0] cell w l
-puts "Chosen: LT1 W=$w um, LT2 L=$l um, 90% settling at 20 fF tt [micro [lindex $best 1]] us"
+lassign $best cell w l
+set t90 [lindex [dict get $results tt tran [concat $best 20f]] 2]
+puts "Chosen: LT1 W=$w um, LT2 L=$l um, 90% settling at 20 fF tt [micro $t90] us"
