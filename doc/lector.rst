@@ -305,7 +305,7 @@ You run the sweep and the cross-check from the project root.
 The figures on this page come from these commands, run on Sat Dec 19 2026.
 The sweep started at 22:08:59 UTC and took about 35 minutes with one ngspice
 session per corner, both corners at once. The cross-check at the chosen pair
-started at 22:51:27 UTC, and the settled-leakage deck ran at 22:58 UTC. The
+started at 22:51:27 UTC, and the settled-leakage deck ran at 22:53 UTC. The
 deck exits with status 1 when its two figures differ by more than 3%. Both need ``PDK_ROOT`` set and ``ngspice`` on the
 path, and the cross-check runs ``waveform_t90.py`` with ``$PYTHON_EXE``, or
 ``python3`` when that is not set.
