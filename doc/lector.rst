@@ -303,8 +303,11 @@ You run the sweep and the cross-check from the project root.
    cd build/study/lector_sizing/settle && ngspice -b ../../../../study/lector_sizing/leakage_settle.sp
 
 The figures on this page come from these commands, run on Sat Dec 19 2026.
-The sweep started at 22:08:59 UTC and took about 35 minutes with one ngspice
-session per corner, both corners at once. The cross-check at the chosen pair
+The sweep that made the tables started at 22:08:59 UTC and took about
+35 minutes with one ngspice session per corner, both corners at once. After
+the one-finger limit was added to the runner's choice, the sweep was run again
+from 22:53:55 to 23:27:17 UTC. It printed the same 52 rows, to the digit, and
+chose LT1 W = 1.5 um with LT2 L = 1.0 um. The cross-check at the chosen pair
 started at 22:51:27 UTC, and the settled-leakage deck ran at 22:53 UTC. The
 deck exits with status 1 when its two figures differ by more than 3%. Both need ``PDK_ROOT`` set and ``ngspice`` on the
 path, and the cross-check runs ``waveform_t90.py`` with ``$PYTHON_EXE``, or
