@@ -13,7 +13,7 @@ The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, 
 | uvhold_sc__inv_1 | switched (VPWR) | 3 | 5.630 | Y = !A |
 | uvhold_sc__lector_inv_1 | always-on (VDDC) | 6 | 11.261 | Y = !A, LECTOR low-leakage form |
 
-Cells not yet built are listed in `signoff/pending`.
+The areas are the `area_um2` figures that `signoff run signoff/uvhold.toml` printed on 19 December 2026, in the CI run of the commit that added this sentence. Cells not yet built are listed in `signoff/pending`.
 
 ## Tools
 
