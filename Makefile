@@ -41,11 +41,16 @@ extract: cells
 signoff: cells
 	signoff run $(CONFIG)
 
-# Measure the LECTOR study's chosen pair a second way
+# Measure the LECTOR study's chosen pair, as the schematic has it, a second way
+LECTOR_NETLIST := cells/uvhold_sc__lector_inv_1/uvhold_sc__lector_inv_1.spice
+LT1_WIDTH = $(shell awk '$$1 == "XLT1" { for (i = 1; i <= NF; i++) if ($$i ~ /^W=/) print substr($$i, 3) }' $(LECTOR_NETLIST))
+LT2_LENGTH = $(shell awk '$$1 == "XLT2" { for (i = 1; i <= NF; i++) if ($$i ~ /^L=/) print substr($$i, 3) }' $(LECTOR_NETLIST))
+
 study-check:
+	test -n "$(LT1_WIDTH)" && test -n "$(LT2_LENGTH)" || { echo "study-check: no LT1 W or LT2 L in $(LECTOR_NETLIST)" >&2; exit 1; }
 	mkdir -p build/study/lector_sizing/settle
 	set -o pipefail; cd build/study/lector_sizing/settle && ngspice -b ../../../../study/lector_sizing/leakage_settle.sp | grep leakage_settle
-	tclsh study/lector_sizing/crosscheck.tcl 1.5 1.0 20f 6e-6
+	tclsh study/lector_sizing/crosscheck.tcl $(LT1_WIDTH) $(LT2_LENGTH) 20f 6e-6
 
 test: cells
 	time $(PYTHON_EXE) tests/test_template.py

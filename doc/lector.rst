@@ -309,7 +309,9 @@ the one-finger limit was added to the runner's choice, the sweep was run again
 from 22:53:55 to 23:27:17 UTC. It printed the same 52 rows, to the digit, and
 chose LT1 W = 1.5 um with LT2 L = 1.0 um. The cross-check at the chosen pair
 started at 22:51:27 UTC, and the settled-leakage deck ran at 22:53 UTC. The
-deck exits with status 1 when its two figures differ by more than 3%. Both need ``PDK_ROOT`` set and ``ngspice`` on the
+deck exits with status 1 when its two figures differ by more than 3%. ``make study-check``, which
+``make test`` runs, repeats the cross-check and the settled-leakage deck on the
+cell's exported netlist, taking LT1's width and LT2's length from it. Both need ``PDK_ROOT`` set and ``ngspice`` on the
 path, and the cross-check runs ``waveform_t90.py`` with ``$PYTHON_EXE``, or
 ``python3`` when that is not set.
 

@@ -91,7 +91,10 @@ Wells and implants
 The well and implant edges set where devices can go. Magic grows the implant
 by 0.125 around each diffusion, and the n-well must enclose p-diffusion by 0.18
 and keep 0.34 from n-diffusion. So an n-diffusion must end at or below 1.70 and
-a p-diffusion must start at or above 2.22. Magic writes the fixed edges from
+a p-diffusion must start at or above 2.22. A p-diffusion contacted along its
+whole width must end at or below 3.75, where its li1 stays 0.17 below the VPWR
+rail's li1, so one finger holds at most 1.53. The template keeps this window as
+``pdiff_bottom`` and ``pdiff_top``. Magic writes the fixed edges from
 the mask hints that ``uv::frame`` sets, so they reach the GDS as drawn.
 
 Cell sides

@@ -32,6 +32,11 @@ namespace eval template {
     variable implant_overhang 0.19
     variable hvtp_y         2.04
 
+    # P-diffusion window of a single finger: the n-well edge plus its 0.18 um
+    # enclosure, up to where a contact's li1 stays 0.17 um below the VPWR rail's
+    variable pdiff_bottom   2.22
+    variable pdiff_top      3.75
+
     # Least distance from a cell side, half of each layer's spacing
     variable edge_diff      0.135
     variable edge_poly      0.105

@@ -28,13 +28,12 @@ foreach x [list $source_x $middle_x $bottom_drain_x] {
 }
 
 # Place the pull-up MP and the wider LT1
-set p_bottom 2.22
+set p_bottom $template::pdiff_bottom
 set mp_top [expr {$p_bottom + 1.0}]
 set lt1_top [expr {$p_bottom + $lt1_width}]
-if {$lt1_width < 1.0 || $lt1_top > 3.75} {
-    error "LT1 width $lt1_width is outside the 1.0 to 1.53 um that this layout fits"
+if {$lt1_width < 1.0 || $lt1_top > $template::pdiff_top + 1e-9} {
+    error "LT1 width $lt1_width does not fit one finger above MP's 1.0 um"
 }
-set shared_top $mp_top
 uv::diffusion p 0.35 $p_bottom [expr {$middle_x + 0.21}] $mp_top
 
 # Start LT1's taller diffusion clear of MP's poly end
@@ -42,7 +41,7 @@ uv::diffusion p [expr {$middle_x + 0.02}] $p_bottom [expr {$top_drain_x + 0.21}]
 uv::gate pfethvt $gate_x 0.15 $p_bottom $mp_top
 uv::gate pfethvt $lt_x 0.15 $p_bottom $lt1_top
 uv::diffusion_contact p $source_x $p_bottom $mp_top
-uv::diffusion_contact p $middle_x $p_bottom $shared_top
+uv::diffusion_contact p $middle_x $p_bottom $mp_top
 uv::diffusion_contact p $top_drain_x $p_bottom $lt1_top
 
 # Tie MN to VGND and MP to the VDDC track, never to the VPWR rail

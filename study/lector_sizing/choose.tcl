@@ -1,8 +1,10 @@
 # LECTOR sizing choice
 
+source [file join [file dirname [file normalize [info script]]] .. .. tech template.tcl]
+
 namespace eval lector {
-    # Keep LT1 to one finger, which holds at most 1.53 um of p-diffusion in the cell
-    variable one_finger 1.53
+    # Keep LT1 to one finger of the template's p-diffusion window
+    variable one_finger [format %.3f [expr {$::template::pdiff_top - $::template::pdiff_bottom}]]
     variable limit 1.1
     variable corners {tt ss}
     variable corner tt

@@ -5,19 +5,13 @@ LECTOR inverter leakage after a long settle
 .temp 25
 .option gmin=1e-18
 
-* Cell at the chosen sizes
-* Nodes a and b are named na and nb, because SPICE names ignore case and A is the input.
-.subckt uvhold_sc__lector_inv_1 A Y VDDC VGND VPB VNB
-XMP na A VDDC VPB sky130_fd_pr__pfet_01v8_hvt W=1.0 L=0.15 nf=1
-XLT1 Y nb na VPB sky130_fd_pr__pfet_01v8_hvt W=1.5 L=0.15 nf=1
-XLT2 Y na nb VNB sky130_fd_pr__nfet_01v8 W=0.65 L=1.0 nf=1
-XMN nb A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1
-.ends
+* Cell as exported from its schematic, run from build/study/lector_sizing/settle
+.include ../../../../cells/uvhold_sc__lector_inv_1/uvhold_sc__lector_inv_1.spice
 
 * Bench: A switches once at 1 ns, then the cell settles for 200 ms
 VDDC vddc 0 1.8
 VIN in 0 dc 0 pwl(0 0 1n 0 1.1n 1.8)
-XDUT in y vddc 0 vddc 0 uvhold_sc__lector_inv_1
+XDUT in vddc 0 0 vddc vddc y uvhold_sc__lector_inv_1
 CLOAD y 0 20f
 
 .control
