@@ -9,7 +9,11 @@ LAYOUT_SOURCES := layout/uvhold.tcl layout/build.tcl layout/build_all.sh layout/
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/uvhold_site.lef
 
-.PHONY: all cells netlists layouts views extract signoff study-check test clean
+CORNERS := tt_025C_1v80 ss_100C_1v60
+CHAR := build/char/uvhold_sc
+BUILT_LIBS := $(CORNERS:%=$(CHAR)/lib/uvhold_sc__%.lib)
+
+.PHONY: all cells netlists layouts views extract lib kit-reference signoff study-check test clean
 
 all: cells
 
@@ -30,15 +34,36 @@ build/lef/uvhold_site.lef: layout/site_lef.tcl tech/template.tcl
 	mkdir -p build/lef
 	tclsh layout/site_lef.tcl $@
 
+# Characterise the extracted cells, then write the Verilog models and datasheets
+lib: cells $(CHAR)/views.done
+
+$(CHAR)/views.done: $(wildcard char/*.tcl) $(GDS) $(LEF) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(CONFIG) signoff/uvhold.limits.toml
+	rm -f $@
+	tclsh char/char.tcl char/uvhold.tcl
+	tclsh char/verilog.tcl $(CHAR)/lib/uvhold_sc__tt_025C_1v80.lib build/views/verilog
+	tclsh char/datasheet.tcl char/uvhold.tcl $(BUILT_LIBS) build/views/datasheet
+	touch $@
+
+# Characterise the kit's own cells and compare them with the kit's tables
+kit-reference:
+	tclsh char/char.tcl char/kit_reference.tcl
+	signoff run signoff/kit_reference.toml
+
 # Copy rebuilt views over the committed ones
-views: cells
+views: cells lib
 	cp build/lef/*.lef lef/
-	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.spice cells/$$cell/; done
+	cp $(BUILT_LIBS) lib/
+	cp $(CHAR)/steps.toml signoff/uvhold.steps.toml
+	for cell in $(CELLS); do \
+		cp build/cells/$$cell/$$cell.spice cells/$$cell/; \
+		cp build/views/verilog/$$cell/$$cell.v cells/$$cell/; \
+		cp build/views/datasheet/$$cell/$$cell.md cells/$$cell/; \
+	done
 
 extract: cells
 	signoff extract $(CONFIG)
 
-signoff: cells
+signoff: cells lib
 	signoff run $(CONFIG)
 
 # Measure the LECTOR study's chosen pair, as the schematic has it, a second way
@@ -52,10 +77,14 @@ study-check:
 	set -o pipefail; cd build/study/lector_sizing/settle && ngspice -b ../../../../study/lector_sizing/leakage_settle.sp | grep leakage_settle
 	tclsh study/lector_sizing/crosscheck.tcl $(LT1_WIDTH) $(LT2_LENGTH) 20f 6e-6
 
-test: cells
+test: cells lib
 	time $(PYTHON_EXE) tests/test_template.py
 	time tclsh tests/test_study.tcl
 	time $(MAKE) study-check
+	time tclsh tests/test_char.tcl
+	time tclsh tests/test_views.tcl
+	time tclsh tests/test_pg_pins.tcl
+	time $(MAKE) kit-reference
 	time signoff run $(CONFIG)
 
 clean:

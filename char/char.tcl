@@ -8,7 +8,7 @@ foreach part {setup deck results pool liberty} {
 namespace eval char {}
 
 proc char::usage {} {
-    return "usage: tclsh char/char.tcl \[-j WORKERS\] \[--gmin VALUE\] \[--out FOLDER\] SETUP"
+    return "usage: tclsh char/char.tcl \[-j WORKERS\] \[--out FOLDER\] SETUP"
 }
 
 # Read the options
@@ -23,13 +23,6 @@ proc char::options {arguments} {
                     fail "-j needs a whole number of workers, not '$value'\n[usage]"
                 }
                 dict set options workers $value
-            }
-            --gmin {
-                set arguments [lassign $arguments value]
-                if {![string is double -strict $value] || $value <= 0} {
-                    fail "--gmin needs a positive conductance, not '$value'\n[usage]"
-                }
-                dict set options gmin $value
             }
             --out {
                 set arguments [lassign $arguments value]
@@ -185,6 +178,15 @@ proc char::describe {setup root pdk_root} {
     return $result
 }
 
+# Name an arc's table: output, pin and input edge, and the side state where there are several
+proc char::table_name {output arc index} {
+    set name "${output}_[dict get $arc pin]_[dict get $arc edge]"
+    if {[llength [dict get $arc sides]] > 1} {
+        append name "_$index"
+    }
+    return $name
+}
+
 # Name the grid of a cell at a corner: one name, or a dict from corner to name
 proc char::grid_name {cell corner} {
     set named [dict get $cell grid]
@@ -237,10 +239,7 @@ proc char::cell_jobs {setup cell corner options root pdk_root typical} {
             set edge [dict get $arc edge]
             set index 0
             foreach side [dict get $arc sides] output_edge [dict get $arc outputs] {
-                set table "${output}_${pin}_$edge"
-                if {[llength [dict get $arc sides]] > 1} {
-                    append table "_$index"
-                }
+                set table [table_name $output $arc $index]
                 set job $base
                 dict set job type arc
                 dict set job output $output
@@ -371,10 +370,7 @@ proc char::assemble {setup cells corner outputs settles} {
                 set edge [dict get $arc edge]
                 set index 0
                 foreach side [dict get $arc sides] {
-                    set table "${output}_${pin}_$edge"
-                    if {[llength [dict get $arc sides]] > 1} {
-                        append table "_$index"
-                    }
+                    set table [table_name $output $arc $index]
                     set point [dict get $outputs "$corner_name/$name/$table" "$cap_slew $cap_load"]
                     dict lappend found "$pin $edge" [capacitance $point $vdd]
                     incr index
@@ -408,10 +404,7 @@ proc char::assemble {setup cells corner outputs settles} {
                     set edge [dict get $arc edge]
                     set index 0
                     foreach side [dict get $arc sides] output_edge [dict get $arc outputs] {
-                        set table "${output}_${pin}_$edge"
-                        if {[llength [dict get $arc sides]] > 1} {
-                            append table "_$index"
-                        }
+                        set table [table_name $output $arc $index]
                         set points [dict get $outputs "$corner_name/$name/$table"]
 
                         # Take leakage off at the mean of the two end states

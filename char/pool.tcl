@@ -13,7 +13,8 @@ namespace eval char::pool {
 
 # Count the machine's cores
 proc char::pool::cores {} {
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+    # nproc gives OMP_NUM_THREADS when that is set, so ask without it
+    if {![catch {exec env -u OMP_NUM_THREADS nproc} count] && [string is integer -strict $count] && $count > 0} {
         return $count
     }
     return 1
@@ -35,8 +36,7 @@ proc char::pool::launch {job} {
     set folder [dict get $job folder]
     set previous [pwd]
     cd $folder
-    set ::env(OMP_NUM_THREADS) 1
-    set pipe [open "|ngspice -b deck.sp 2>@1" r]
+    set pipe [open "|env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1" r]
     cd $previous
     fconfigure $pipe -blocking 0 -buffering line
     set log [open [file join $folder ngspice.log] w]

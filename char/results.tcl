@@ -144,14 +144,13 @@ proc char::parse_points {records job} {
         set where "slew [dict get $record slew] s, load [dict get $record load] F"
 
         # Hold every measure to a crossing that ngspice found
-        foreach {key what} {tin "the input's 50% crossing" tout "the output's 50% crossing"
-                t20 "the output's 20% crossing" t80 "the output's 80% crossing"} {
+        foreach {key what} {tin "input 50%" tout "output 50%" t20 "output 20%" t80 "output 80%"} {
             if {[dict get $record $key] <= 0} {
-                fail "line $number: no $what at $where"
+                fail "line $number: ngspice found no $what crossing at $where"
             }
         }
         if {$settle && [dict get $record t90] <= 0} {
-            fail "line $number: no 90% crossing at $where"
+            fail "line $number: ngspice found no output 90% crossing at $where"
         }
 
         # Check that the transient ran past its last threshold; the deck stops it
@@ -163,7 +162,7 @@ proc char::parse_points {records job} {
         }
         set y1 [expr {[dict get $record y1] / $vdd}]
         if {($rising && $y1 < $stop) || (!$rising && $y1 > $stop)} {
-            fail "line $number: the output ends at [format %.3f $y1] of the supply, short of [format %.3f $stop], at $where (the transient reached its limit)"
+            fail "line $number: the output ends at [format %.4f $y1] of the supply, short of [format %.4f $stop], at $where (the transient reached its limit)"
         }
 
         # Derive the figures
@@ -202,6 +201,9 @@ proc char::worst_points {tables} {
     }
     set result [lindex $tables 0]
     foreach table [lrange $tables 1 end] {
+        if {[lsort [dict keys $table]] ne [lsort [dict keys $result]]} {
+            fail "side states cover different grid points"
+        }
         dict for {key point} $table {
             if {![dict exists $result $key]} {
                 fail "side states cover different grid points"
@@ -271,5 +273,5 @@ proc char::step_ns {seconds} {
     if {![string is double -strict $seconds] || $seconds <= 0} {
         fail "settling time '$seconds' is not a positive number"
     }
-    return [expr {int(ceil($seconds * 1e9 / 100.0 - 1e-9)) * 100}]
+    return [expr {max(1, int(ceil($seconds * 1e9 / 100.0 - 1e-9))) * 100}]
 }

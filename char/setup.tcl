@@ -73,10 +73,15 @@ proc char::read_corners {path} {
             fail "$path:$number: corner key '$key' is not handled by the characteriser"
         }
         set value [string trim $value]
-        if {[regexp {^"([^"]*)"$} $value -> text]} {
-            set value $text
+        if {[dict exists $current $key]} {
+            fail "$path:$number: corner key '$key' is given twice"
+        }
+        if {$key in {name process}} {
+            if {![regexp {^"([^"]*)"$} $value -> value]} {
+                fail "$path:$number: $key must be a quoted string, not $value"
+            }
         } elseif {![string is double -strict $value]} {
-            fail "$path:$number: '$value' is neither a string nor a number"
+            fail "$path:$number: $key must be a number, not $value"
         }
         dict set current $key $value
     }
@@ -196,7 +201,10 @@ proc char::states {pins} {
 # Name a state by its input values in pin order, or '-' for a cell with no inputs
 proc char::label {pins values} {
     set text [join [lmap pin $pins {dict get $values $pin}] ""]
-    return [expr {$text eq "" ? "-" : $text}]
+    if {$text eq ""} {
+        return -
+    }
+    return $text
 }
 
 # Write a Liberty 'when' condition for a state

@@ -1,0 +1,386 @@
+# Verilog model generator
+
+source [file join [file dirname [file normalize [info script]]] libread.tcl]
+
+namespace eval char::verilog {
+    namespace import ::char::libread::fail
+
+    # Take the path delays at this slew and load, counted from zero
+    variable slew_position 2
+    variable load_position 2
+
+    variable ordinals {first second third fourth fifth sixth seventh eighth ninth tenth}
+    variable arrows {positive_unate +=> negative_unate -=> non_unate =>}
+}
+
+proc char::verilog::usage {} {
+    return "usage: tclsh char/verilog.tcl TT_LIB OUT_DIR"
+}
+
+# Split a Liberty function into tokens
+proc char::verilog::function_tokens {function where} {
+    set tokens {}
+    set text $function
+    while {[set text [string trimleft $text]] ne ""} {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()])(.*)$} $text -> token text]} {
+            fail "$where: cannot read function '$function' at '$text'"
+        }
+        lappend tokens $token
+    }
+    return $tokens
+}
+
+# Parse a function by Liberty precedence: inversion, then XOR, AND and OR
+proc char::verilog::parse_or {tokensName inputs where} {
+    upvar $tokensName tokens
+    set terms [list [parse_and tokens $inputs $where]]
+    while {[lindex $tokens 0] in {| +}} {
+        set tokens [lrange $tokens 1 end]
+        lappend terms [parse_and tokens $inputs $where]
+    }
+    return [expr {[llength $terms] == 1 ? [lindex $terms 0] : "([join $terms { | }])"}]
+}
+
+proc char::verilog::parse_and {tokensName inputs where} {
+    upvar $tokensName tokens
+    set terms [list [parse_xor tokens $inputs $where]]
+    while 1 {
+        set next [lindex $tokens 0]
+        if {$next in {& *}} {
+            set tokens [lrange $tokens 1 end]
+        } elseif {$next eq "" || $next in {| + ^ ) '}} {
+            break
+        }
+        lappend terms [parse_xor tokens $inputs $where]
+    }
+    return [expr {[llength $terms] == 1 ? [lindex $terms 0] : "([join $terms { & }])"}]
+}
+
+proc char::verilog::parse_xor {tokensName inputs where} {
+    upvar $tokensName tokens
+    set terms [list [parse_unary tokens $inputs $where]]
+    while {[lindex $tokens 0] eq "^"} {
+        set tokens [lrange $tokens 1 end]
+        lappend terms [parse_unary tokens $inputs $where]
+    }
+    return [expr {[llength $terms] == 1 ? [lindex $terms 0] : "([join $terms { ^ }])"}]
+}
+
+proc char::verilog::parse_unary {tokensName inputs where} {
+    upvar $tokensName tokens
+    set tokens [lassign $tokens token]
+    switch -- $token {
+        "" {
+            fail "$where: the function ends where a pin or '(' should follow"
+        }
+        ! {
+            return "~[parse_unary tokens $inputs $where]"
+        }
+        ( {
+            set result [parse_or tokens $inputs $where]
+            set tokens [lassign $tokens close]
+            if {$close ne ")"} {
+                fail "$where: the function has a '(' that is never closed"
+            }
+        }
+        0 - 1 {
+            set result "1'b$token"
+        }
+        default {
+            if {![regexp {^[A-Za-z_]} $token]} {
+                fail "$where: unexpected '$token' in the function"
+            }
+            if {$token ni $inputs} {
+                fail "$where: the function names '$token', which is not an input of the cell"
+            }
+            set result $token
+        }
+    }
+
+    # Apply postfix inversions
+    while {[lindex $tokens 0] eq "'"} {
+        set tokens [lrange $tokens 1 end]
+        set result "~$result"
+    }
+    return $result
+}
+
+# Turn a Liberty function into a Verilog expression
+proc char::verilog::expression {function inputs where} {
+    set tokens [function_tokens $function $where]
+    set result [parse_or tokens $inputs $where]
+    if {[llength $tokens]} {
+        fail "$where: unexpected '[lindex $tokens 0]' in function '$function'"
+    }
+    return $result
+}
+
+# Read the unit suffix of a '1xx' unit attribute
+proc char::verilog::unit {library name} {
+    set value [char::libread::attribute $library $name]
+    if {![regexp {^1([a-z]*)$} $value -> suffix]} {
+        fail "[char::libread::where $library]: $name is '$value'; the generator reads only units of 1"
+    }
+    return $suffix
+}
+
+# Find which index of a table is the input slew and which the load
+proc char::verilog::axes {table where} {
+    set variables [list [dict get $table variable_1] [dict get $table variable_2]]
+    switch -- $variables {
+        {input_net_transition total_output_net_capacitance} {
+            return {1 2}
+        }
+        {total_output_net_capacitance input_net_transition} {
+            return {2 1}
+        }
+    }
+    fail "$where: table [dict get $table template] has variables '[join $variables {, }]', not the input slew and the output load"
+}
+
+# Take one entry of a table at the reference point
+proc char::verilog::reference {table where} {
+    variable slew_position
+    variable load_position
+    lassign [axes $table $where] slew_axis load_axis
+    set slews [dict get $table index_$slew_axis]
+    set loads [dict get $table index_$load_axis]
+    if {$slew_position >= [llength $slews] || $load_position >= [llength $loads]} {
+        fail "$where: table [dict get $table template] has [llength $slews] slews and [llength $loads] loads,\
+            too few for the reference point"
+    }
+    set row [expr {$slew_axis == 1 ? $slew_position : $load_position}]
+    set column [expr {$slew_axis == 1 ? $load_position : $slew_position}]
+    set value [char::libread::entry $table $row $column]
+    if {$value <= 0} {
+        fail "$where: the entry at the reference point is $value; a path delay must be positive"
+    }
+    return [list $value [lindex $slews $slew_position] [lindex $loads $load_position]]
+}
+
+# Gather a cell's pins, functions and path delays
+proc char::verilog::describe {library cell} {
+    set name [char::libread::name $cell]
+    set result [dict create name $name inputs {} outputs {} supplies [lsort [char::libread::pg_pins $cell]] \
+        functions {} powers {} paths {} point {} primaries {} \
+        always_on [expr {[char::libread::attribute $cell always_on false] eq "true"}]]
+    foreach pg_pin [char::libread::children $cell pg_pin] {
+        if {[char::libread::attribute $pg_pin pg_type ""] in {primary_power backup_power}} {
+            dict lappend result primaries [char::libread::name $pg_pin]
+        }
+    }
+    foreach kind {bus bundle ff latch ff_bank latch_bank statetable} {
+        if {[llength [char::libread::children $cell $kind]]} {
+            fail "[char::libread::where $cell]: $name has a $kind group, which the generator does not model"
+        }
+    }
+
+    # Sort the pins by direction
+    foreach pin [char::libread::children $cell pin] {
+        set direction [char::libread::attribute $pin direction]
+        set pin_name [char::libread::name $pin]
+        switch -- $direction {
+            input - output {
+                dict lappend result ${direction}s $pin_name
+            }
+            default {
+                fail "[char::libread::where $pin]: pin $pin_name of $name is $direction; the generator models inputs and outputs"
+            }
+        }
+    }
+
+    # Read each output's function, supplies and arcs
+    set points {}
+    foreach output [dict get $result outputs] {
+        set pin [char::libread::pin $cell $output]
+        set where "[char::libread::where $pin]: $name/$output"
+        if {[char::libread::has $pin three_state]} {
+            fail "$where is a three-state output, which the generator does not model"
+        }
+        set function [char::libread::attribute $pin function]
+        set verilog [expression $function [dict get $result inputs] "$where function '$function'"]
+        dict set result functions $output $verilog
+        set power [char::libread::attribute $pin related_power_pin]
+        set ground [char::libread::attribute $pin related_ground_pin]
+        foreach supply [list $power $ground] {
+            if {$supply ni [dict get $result supplies]} {
+                fail "$where is related to $supply, which is not a pg_pin of the cell"
+            }
+        }
+        dict set result powers $output [list $power $ground]
+
+        # Let a constant output go without an arc
+        set timings [char::libread::timings $pin]
+        if {![llength $timings]} {
+            if {[regexp {[A-Za-z_]} $function]} {
+                fail "$where has no timing group, so its model would have no path delay"
+            }
+            continue
+        }
+        foreach timing $timings {
+            set related [char::libread::attribute $timing related_pin]
+            set at "[char::libread::where $timing]: $name arc $related to $output"
+            if {$related ni [dict get $result inputs]} {
+                fail "$at names $related, which is not an input of the cell"
+            }
+            if {[dict exists $result paths "$related $output"]} {
+                fail "$at is the second timing group of this pin pair; the generator writes one path for each"
+            }
+            set type [char::libread::attribute $timing timing_type combinational]
+            if {$type ne "combinational"} {
+                fail "$at is $type; the generator writes combinational paths only"
+            }
+            set sense [char::libread::attribute $timing timing_sense]
+            if {![dict exists $::char::verilog::arrows $sense]} {
+                fail "$at has timing_sense '$sense'"
+            }
+            set delays {}
+            foreach kind {cell_rise cell_fall} {
+                set tables [char::libread::children $timing $kind]
+                if {[llength $tables] != 1} {
+                    fail "$at has [llength $tables] $kind tables, not one"
+                }
+                lassign [reference [char::libread::table $library [lindex $tables 0]] "$at $kind"] value slew load
+                lappend delays $value
+                lappend points [list $slew $load]
+            }
+            dict set result paths "$related $output" [list $sense {*}$delays]
+        }
+    }
+
+    # State one reference point for the whole cell
+    set points [lsort -unique $points]
+    if {[llength $points] > 1} {
+        fail "[char::libread::where $cell]: the tables of $name disagree on the slew and load at the reference point"
+    }
+    dict set result point [lindex $points 0]
+    return $result
+}
+
+# Write the port list
+proc char::verilog::ports {cell} {
+    set signals {}
+    foreach output [dict get $cell outputs] {
+        lappend signals "    output wire $output"
+    }
+    foreach input [dict get $cell inputs] {
+        lappend signals "    input  wire $input"
+    }
+    set lines [list "module [dict get $cell name] ("]
+    if {[llength $signals]} {
+        lappend lines [join $signals ",\n"]
+    }
+    set supplies [dict get $cell supplies]
+    if {[llength $supplies]} {
+        lappend lines "`ifdef USE_POWER_PINS"
+        if {[llength $signals]} {
+            lappend lines "    ,"
+        }
+        lappend lines [join [lmap supply $supplies {string cat "    inout  wire " $supply}] ",\n"]
+        lappend lines "`endif"
+    }
+    lappend lines ");"
+    return $lines
+}
+
+# Write one model
+proc char::verilog::model {cell library source} {
+    variable ordinals
+    variable slew_position
+    variable load_position
+    set name [dict get $cell name]
+    set corner [char::libread::attribute $library default_operating_conditions [char::libread::name $library]]
+    set lines [list "// Generated by char/verilog.tcl from $source; do not edit." "// $name model"]
+
+    # State the reference point
+    if {[dict size [dict get $cell paths]]} {
+        lassign [dict get $cell point] slew load
+        set time [unit $library time_unit]
+        set capacitance [lindex [char::libread::complex $library capacitive_load_unit] 0]
+        if {[llength $capacitance] != 2 || [lindex $capacitance 0] != 1} {
+            fail "[char::libread::where $library]: capacitive_load_unit is '[join $capacitance {, }]'; the generator reads only units of 1"
+        }
+        if {$time ne "ns"} {
+            fail "[char::libread::where $library]: time_unit is 1$time, and the models' timescale is 1ns"
+        }
+        set farad "[string index [lindex $capacitance 1] 0]F"
+        lappend lines "// Path delays are cell_rise and cell_fall at $corner, the [lindex $ordinals $slew_position] input slew" \
+            "// ($slew $time) and the [lindex $ordinals $load_position] output load ($load $farad) of the cell's tables."
+    }
+    lappend lines "" "`timescale 1ns / 1ps" "`default_nettype none" ""
+    lappend lines {*}[ports $cell]
+
+    # Drive each output, only while its own supplies are up
+    set outputs [dict get $cell outputs]
+    if {[llength $outputs]} {
+        lappend lines "" "`ifdef USE_POWER_PINS"
+        foreach output $outputs {
+            lassign [dict get $cell powers $output] power ground
+            set others [lsearch -all -inline -exact -not [dict get $cell primaries] $power]
+            if {[dict get $cell always_on] && [llength $others]} {
+                lappend lines "    // Follow $power alone, so that $output holds while [join $others { and }] is off"
+            } else {
+                lappend lines "    // Drive X unless $power is 1 and $ground is 0"
+            }
+            lappend lines "    assign $output = ($power === 1'b1 && $ground === 1'b0) ? [dict get $cell functions $output] : 1'bx;"
+        }
+        lappend lines "`else"
+        foreach output $outputs {
+            lappend lines "    assign $output = [dict get $cell functions $output];"
+        }
+        lappend lines "`endif"
+    }
+
+    # Add the path delays
+    if {[dict size [dict get $cell paths]]} {
+        lappend lines "" "`ifndef FUNCTIONAL" "    specify"
+        dict for {pair path} [dict get $cell paths] {
+            lassign $pair related output
+            lassign $path sense rise fall
+            lappend lines "        ($related [dict get $::char::verilog::arrows $sense] $output) = ($rise, $fall);"
+        }
+        lappend lines "    endspecify" "`endif"
+    }
+    lappend lines "" "endmodule" "" "`default_nettype wire" ""
+    return [join $lines \n]
+}
+
+proc char::verilog::main {arguments} {
+    if {[llength $arguments] != 2} {
+        fail "expected a Liberty file and an output folder\n[usage]"
+    }
+    lassign $arguments lib_path out_dir
+    set library [char::libread::load $lib_path]
+    set source [file tail $lib_path]
+    set names [char::libread::cells $library]
+    if {![llength $names]} {
+        fail "$lib_path holds no cell"
+    }
+    puts "verilog: $source, [llength $names] [expr {[llength $names] == 1 ? "cell" : "cells"}]"
+
+    # Build every model before writing any
+    set models {}
+    foreach cell [char::libread::children $library cell] {
+        dict set models [char::libread::name $cell] [model [describe $library $cell] $library $source]
+    }
+
+    dict for {name text} $models {
+        set path [file join $out_dir $name $name.v]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        puts "verilog: wrote $path"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::verilog::main $argv} message options]} {
+        if {[dict get $options -errorcode] eq "CHAR"} {
+            puts stderr "verilog: error: $message"
+        } else {
+            puts stderr "verilog: internal error: $::errorInfo"
+        }
+        exit 1
+    }
+}

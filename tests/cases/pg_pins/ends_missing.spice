@@ -1,0 +1,4 @@
+* inv_1 cut short before .ends
+.subckt uvhold_sc__inv_1 A VDDC VGND VNB VPB VPWR Y
+*.PININFO A:I Y:O VDDC:B VPWR:B VPB:B VNB:B VGND:B
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.0 nf=1 m=1

@@ -1,0 +1,4 @@
+/* Liberty text with one closing brace too many */
+library ("text") {
+}
+}

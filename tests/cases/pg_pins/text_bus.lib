@@ -1,0 +1,8 @@
+/* Liberty text with a bus group */
+library ("text") {
+    cell ("a") {
+        bus ("D") {
+            bus_type : "bus2";
+        }
+    }
+}

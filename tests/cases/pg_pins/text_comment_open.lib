@@ -1,0 +1,4 @@
+/* Liberty text with a comment that is never closed */
+library ("text") {
+    /* open
+}

@@ -1,0 +1,548 @@
+# Liberty supply pins against the schematics
+
+namespace eval pg_pins {
+    variable here [file dirname [file normalize [info script]]]
+    variable sta [expr {[info exists ::env(STA_EXE)] ? $::env(STA_EXE) : "sta"}]
+    variable pg_types {VPWR primary_power VDDC backup_power VGND primary_ground VPB nwell VNB pwell}
+    variable directions {I input O output B bidirect}
+    variable domains {VPWR VDDC}
+    variable ground VGND
+    variable related_note "OpenSTA stores related_power_pin and related_ground_pin but reports them\
+through no command, property or write_liberty output, so the check reads them from the Liberty text"
+}
+
+# Map each cell folder to its schematic netlist
+proc pg_pins::schematics {cells_dir} {
+    set result {}
+    foreach folder [lsort [glob -nocomplain -types d -directory $cells_dir *]] {
+        set cell [file tail $folder]
+        dict set result $cell [file join $folder $cell.spice]
+    }
+    return $result
+}
+
+# Read the ports, directions and domain of one schematic
+proc pg_pins::read_schematic {path cell} {
+    variable pg_types
+    variable directions
+    variable domains
+    if {![file isfile $path]} {
+        error "$path not found"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+
+    # Join continuation lines, keeping the first line number
+    set statements {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string index $line 0] eq "+"} {
+            if {$statements eq ""} {
+                error "$path:$number: continuation line before any statement"
+            }
+            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
+        } else {
+            lappend statements [list $number $line]
+        }
+    }
+
+    # Sort the statements
+    set subckt {}
+    set pininfo {}
+    set ended 0
+    set devices {}
+    foreach statement $statements {
+        lassign $statement number line
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ""} {
+            continue
+        } elseif {[string toupper $first] eq "*.PININFO"} {
+            if {$pininfo ne ""} {
+                error "$path:$number: second *.PININFO line"
+            }
+            set pininfo [lrange $words 1 end]
+            if {$pininfo eq ""} {
+                error "$path:$number: empty *.PININFO line"
+            }
+        } elseif {[string index $first 0] eq "*"} {
+            continue
+        } elseif {$first eq ".subckt"} {
+            if {$subckt ne ""} {
+                error "$path:$number: second .subckt line"
+            }
+            set subckt [lrange $words 1 end]
+        } elseif {$first eq ".ends"} {
+            if {$subckt eq ""} {
+                error "$path:$number: .ends before .subckt"
+            }
+            set ended 1
+        } elseif {$first eq ".end"} {
+            continue
+        } elseif {$ended || $subckt eq ""} {
+            error "$path:$number: line outside the .subckt: $line"
+        } elseif {[string index $first 0] in {x m}} {
+            lappend devices [list $number $words]
+        } else {
+            error "$path:$number: line not understood: $line"
+        }
+    }
+    if {$subckt eq ""} {
+        error "$path: no .subckt line"
+    }
+    if {!$ended} {
+        error "$path: .subckt [lindex $subckt 0] has no .ends"
+    }
+    if {$pininfo eq ""} {
+        error "$path: no *.PININFO line"
+    }
+
+    # Match the subckt ports with the pin directions
+    set ports [lmap word [lrange $subckt 1 end] {
+        if {[string first = $word] >= 0} break
+        set word
+    }]
+    if {[lindex $subckt 0] ne $cell} {
+        error "$path: .subckt is named [lindex $subckt 0], expected $cell"
+    }
+    set pin_directions {}
+    foreach entry $pininfo {
+        if {![regexp {^([^:]+):([IOB])$} $entry -> port letter]} {
+            error "$path: *.PININFO entry '$entry' is not PORT:I, PORT:O or PORT:B"
+        }
+        if {[dict exists $pin_directions $port]} {
+            error "$path: *.PININFO names $port twice"
+        }
+        dict set pin_directions $port [dict get $directions $letter]
+    }
+    if {[lsort $ports] ne [lsort [dict keys $pin_directions]]} {
+        error "$path: .subckt ports [lsort $ports] differ from *.PININFO ports [lsort [dict keys $pin_directions]]"
+    }
+    set supplies {}
+    set signals {}
+    foreach port $ports {
+        if {[dict exists $pg_types $port]} {
+            lappend supplies $port
+        } else {
+            dict set signals $port [dict get $pin_directions $port]
+        }
+    }
+
+    # Find which supply the PMOS diffusions tie to
+    # SPICE does not tell drain from source, so both diffusion nodes count.
+    set ties {}
+    foreach device $devices {
+        lassign $device number words
+        set nodes [lmap word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} break
+            set word
+        }]
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        set name [lindex $words 0]
+        if {[regexp {^sky130_fd_pr__(special_)?pfet_} $model]} {
+            set kind pmos
+        } elseif {[regexp {^sky130_fd_pr__(special_)?nfet_} $model]} {
+            set kind nmos
+        } else {
+            error "$path:$number: $name uses $model, which is not a sky130 MOSFET"
+        }
+        if {[llength $nodes] != 4} {
+            error "$path:$number: $name has [llength $nodes] nodes, expected drain, gate, source and body"
+        }
+        if {$kind eq "pmos"} {
+            foreach node [list [lindex $nodes 0] [lindex $nodes 2]] {
+                if {$node in $domains} {
+                    dict lappend ties $node $name
+                }
+            }
+        }
+    }
+    if {$devices eq ""} {
+        if {[dict size $signals] > 0} {
+            error "$path: signal ports [dict keys $signals] but no devices"
+        }
+        set domain ""
+    } elseif {[dict size $ties] == 0} {
+        error "$path: no PMOS drain or source ties to [join $domains { or }]"
+    } elseif {[dict size $ties] > 1} {
+        set found [lmap supply [lsort [dict keys $ties]] {string cat $supply " ([join [dict get $ties $supply] {, }])"}]
+        error "$path: PMOS diffusions tie to both [join $found { and }]"
+    } else {
+        set domain [lindex [dict keys $ties] 0]
+    }
+    return [dict create supplies $supplies signals $signals domain $domain]
+}
+
+# Split a Liberty text into words, strings and punctuation
+proc pg_pins::liberty_tokens {text} {
+    set tokens {}
+    set line 1
+    set index 0
+    set length [string length $text]
+    while {$index < $length} {
+        set char [string index $text $index]
+
+        # Skip blanks and line continuations
+        if {$char eq "\n"} {
+            incr line
+            incr index
+            continue
+        }
+        if {[string is space $char] || $char eq "\\"} {
+            incr index
+            continue
+        }
+
+        # Skip a comment
+        if {[string range $text $index $index+1] eq "/*"} {
+            set end [string first */ $text $index+2]
+            if {$end < 0} {
+                error "line $line: comment is not closed"
+            }
+            incr line [regexp -all \n [string range $text $index $end]]
+            set index [expr {$end + 2}]
+            continue
+        }
+
+        # Take a quoted string
+        if {$char eq "\""} {
+            set start $index
+            incr index
+            while {$index < $length && [string index $text $index] ne "\""} {
+                incr index [expr {[string index $text $index] eq "\\" ? 2 : 1}]
+            }
+            if {$index >= $length} {
+                error "line $line: string is not closed"
+            }
+            set value [string range $text $start+1 $index-1]
+            lappend tokens [list string $value $line]
+            incr line [regexp -all \n $value]
+            incr index
+            continue
+        }
+
+        # Take punctuation or a word
+        if {$char in {\{ \} ( ) : ; ,}} {
+            lappend tokens [list punct $char $line]
+            incr index
+            continue
+        }
+        if {[regexp -indices -start $index {[\s{}():;,"\\]} $text match]} {
+            set end [expr {[lindex $match 0] - 1}]
+        } else {
+            set end [expr {$length - 1}]
+        }
+        lappend tokens [list word [string range $text $index $end] $line]
+        set index [expr {$end + 1}]
+    }
+    return $tokens
+}
+
+# Parse Liberty statements up to a closing brace or the end of the tokens
+proc pg_pins::liberty_statements {tokens position_name opened} {
+    upvar $position_name position
+    set statements {}
+    set count [llength $tokens]
+    while 1 {
+        if {$position >= $count} {
+            if {$opened ne ""} {
+                error "file ends inside the group opened at line $opened"
+            }
+            return $statements
+        }
+        lassign [lindex $tokens $position] kind text line
+        incr position
+        if {$kind eq "punct" && $text eq "\}"} {
+            if {$opened eq ""} {
+                error "line $line: '\}' closes no group"
+            }
+            return $statements
+        }
+        if {$kind ne "word"} {
+            error "line $line: expected a name, found '$text'"
+        }
+        set name $text
+
+        # Read a simple attribute
+        lassign [lindex $tokens $position] kind text
+        if {$kind eq "punct" && $text eq ":"} {
+            incr position
+            set value {}
+            while 1 {
+                if {$position >= $count} {
+                    error "line $line: attribute $name has no ';'"
+                }
+                lassign [lindex $tokens $position] kind text
+                incr position
+                if {$kind eq "punct" && $text eq ";"} break
+                if {$kind eq "punct"} {
+                    error "line $line: attribute $name holds '$text'"
+                }
+                lappend value $text
+            }
+            lappend statements [list attribute $name [join $value] $line]
+            continue
+        }
+
+        # Read the arguments of a group or complex attribute
+        if {!($kind eq "punct" && $text eq "(")} {
+            error "line $line: expected ':' or '(' after $name"
+        }
+        incr position
+        set arguments {}
+        while 1 {
+            if {$position >= $count} {
+                error "line $line: $name has no ')'"
+            }
+            lassign [lindex $tokens $position] kind text
+            incr position
+            if {$kind eq "punct" && $text eq ")"} break
+            if {$kind eq "punct" && $text eq ","} continue
+            if {$kind eq "punct"} {
+                error "line $line: arguments of $name hold '$text'"
+            }
+            lappend arguments $text
+        }
+        lassign [lindex $tokens $position] kind text
+        incr position
+        if {$kind eq "punct" && $text eq "\{"} {
+            set children [liberty_statements $tokens position $line]
+            lappend statements [list group $name $arguments $line $children]
+        } elseif {$kind eq "punct" && $text eq ";"} {
+            lappend statements [list complex $name $arguments $line]
+        } else {
+            error "line $line: $name (...) is followed by neither '\{' nor ';'"
+        }
+    }
+}
+
+# Read each pin's related pins from the Liberty text
+proc pg_pins::read_liberty_text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set position 0
+    set statements [liberty_statements [liberty_tokens $text] position ""]
+    set libraries [lmap statement $statements {
+        if {[lindex $statement 0] ne "group" || [lindex $statement 1] ne "library"} continue
+        set statement
+    }]
+    if {[llength $libraries] != 1 || [llength $statements] != 1} {
+        error "expected one library group and nothing else at the top level"
+    }
+
+    # Walk the cells and their pins
+    set cells {}
+    foreach statement [lindex $libraries 0 4] {
+        lassign $statement kind name arguments line children
+        if {$kind ne "group" || $name ne "cell"} continue
+        set cell [lindex $arguments 0]
+        dict set cells $cell {}
+        foreach child $children {
+            lassign $child kind name arguments line grandchildren
+            if {$kind ne "group"} continue
+            if {$name in {bus bundle}} {
+                error "line $line: $cell holds a $name group, which the check does not handle"
+            }
+            if {$name ne "pin"} continue
+            set attributes {}
+            foreach attribute $grandchildren {
+                lassign $attribute kind key value
+                if {$kind ne "attribute" || $key ni {related_power_pin related_ground_pin}} continue
+                if {[dict exists $attributes $key]} {
+                    error "line $line: pin [join $arguments ,] of $cell sets $key twice"
+                }
+                dict set attributes $key $value
+            }
+            foreach pin $arguments {
+                dict set cells $cell $pin $attributes
+            }
+        }
+    }
+    return $cells
+}
+
+# Run OpenSTA on one Liberty file and collect what it reports
+proc pg_pins::probe {liberty} {
+    variable sta
+    variable here
+    set channel [file tempfile written pg_pins.lib]
+    close $channel
+    set script [join [list \
+        [list set liberty_path $liberty] \
+        [list set written_path $written] \
+        [list source [file join $here pg_pins_probe.tcl]]] \n]
+    set code [catch {exec {*}$sta -no_init -no_splash -exit << $script 2>@1} output options]
+    file delete $written
+    set failures {}
+    if {$code != 0} {
+        set status [dict get $options -errorcode]
+        switch -- [lindex $status 0] {
+            CHILDSTATUS {lappend failures "OpenSTA exited with status [lindex $status 2]"}
+            CHILDKILLED {lappend failures "OpenSTA ended on signal [lindex $status 2]"}
+            default {return [dict create failures [list "OpenSTA ($sta) could not be run: $output"]]}
+        }
+        regsub {\n?child (process exited abnormally|killed: .*)$} $output {} output
+    }
+
+    # Sort the records and treat any other line as an OpenSTA message
+    set report [dict create version "" library "" cells {} voltage_map {} failures {}]
+    set ended 0
+    foreach line [split $output \n] {
+        if {$line eq "" || [catch {lindex $line 0} head] || $head ne "probe"} {
+            if {$line ne ""} {
+                lappend failures "OpenSTA: $line"
+            }
+            continue
+        }
+        set record [lrange $line 1 end]
+        switch -- [lindex $record 0]:[llength $record] {
+            version:2 {dict set report version [lindex $record 1]}
+            library:2 {dict set report library [lindex $record 1]}
+            error:2 {lappend failures "OpenSTA: [lindex $record 1]"}
+            cell:2 {dict set report cells [lindex $record 1] {pg_pins {} pins {}}}
+            pg_pin:6 {
+                lassign $record - cell pin direction type voltage_name
+                dict set report cells $cell pg_pins $pin [dict create direction $direction type $type voltage_name $voltage_name]
+            }
+            pin:4 {
+                lassign $record - cell pin direction
+                dict set report cells $cell pins $pin $direction
+            }
+            voltage_map:3 {dict set report voltage_map [lindex $record 1] [lindex $record 2]}
+            end:1 {set ended 1}
+            default {lappend failures "probe line not understood: $line"}
+        }
+    }
+    if {!$ended && $failures eq ""} {
+        lappend failures "OpenSTA stopped before the end of its report"
+    }
+    dict set report failures $failures
+    return $report
+}
+
+# Compare one Liberty file with the schematics
+proc pg_pins::check {liberty schematics} {
+    variable pg_types
+    variable ground
+    set rows {}
+    if {![file isfile $liberty]} {
+        return [dict create failures [list "Liberty file $liberty not found"] rows {}]
+    }
+
+    # Read the library through OpenSTA and as text
+    set report [probe $liberty]
+    set failures [dict get $report failures]
+    if {$failures ne ""} {
+        return [dict create failures $failures rows {}]
+    }
+    if {[catch {read_liberty_text $liberty} text]} {
+        return [dict create failures [list "Liberty text of $liberty could not be read: $text"] rows {}]
+    }
+    set cells [dict get $report cells]
+    lappend rows "OpenSTA [dict get $report version] read library [dict get $report library]"
+    if {[lsort [dict keys $text]] ne [lsort [dict keys $cells]]} {
+        lappend failures "OpenSTA reports cells [lsort [dict keys $cells]], the Liberty text holds [lsort [dict keys $text]]"
+    }
+
+    # Match the cells with the cell folders
+    foreach cell [lsort [dict keys $cells]] {
+        if {![dict exists $schematics $cell]} {
+            lappend failures "$cell is in the Liberty file but has no cell folder"
+        }
+    }
+    foreach cell [lsort [dict keys $schematics]] {
+        if {![dict exists $cells $cell]} {
+            lappend failures "$cell has a cell folder but is not in the Liberty file"
+        }
+    }
+
+    # Check each voltage_name against the voltage_map
+    dict for {voltage_name exists} [dict get $report voltage_map] {
+        if {!$exists} {
+            lappend failures "voltage_name '$voltage_name' is not in the voltage_map"
+        }
+    }
+
+    # Compare each cell with its schematic
+    foreach cell [lsort [dict keys $cells]] {
+        if {![dict exists $schematics $cell]} continue
+        if {[catch {read_schematic [dict get $schematics $cell] $cell} schematic]} {
+            lappend failures "$cell schematic: $schematic"
+            continue
+        }
+        set pg_pins [dict get $cells $cell pg_pins]
+        set pins [dict get $cells $cell pins]
+        set domain [dict get $schematic domain]
+        set summary [lmap pin [lsort [dict keys $pg_pins]] {string cat $pin " " [dict get $pg_pins $pin type]}]
+        lappend rows "$cell pg_pins in OpenSTA: [join $summary {, }]"
+
+        # Compare the supply ports with the pg_pins
+        foreach supply [dict get $schematic supplies] {
+            if {![dict exists $pg_pins $supply]} {
+                lappend failures "$cell: supply port $supply of the schematic is not a pg_pin"
+                continue
+            }
+            set type [dict get $pg_pins $supply type]
+            if {$type ne [dict get $pg_types $supply]} {
+                lappend failures "$cell: pg_pin $supply has pg_type '$type', expected [dict get $pg_types $supply]"
+            }
+        }
+        foreach pin [lsort [dict keys $pg_pins]] {
+            if {$pin ni [dict get $schematic supplies]} {
+                lappend failures "$cell: pg_pin $pin is not a supply port of the schematic"
+            }
+        }
+
+        # Compare the signal ports with the pins
+        set signals [dict get $schematic signals]
+        foreach pin [lsort [dict keys $signals]] {
+            if {![dict exists $pins $pin]} {
+                lappend failures "$cell: signal port $pin of the schematic is not a Liberty pin"
+            } elseif {[dict get $pins $pin] ne [dict get $signals $pin]} {
+                lappend failures "$cell: pin $pin is [dict get $pins $pin] in Liberty, [dict get $signals $pin] in the schematic"
+            }
+        }
+        foreach pin [lsort [dict keys $pins]] {
+            if {![dict exists $signals $pin]} {
+                lappend failures "$cell: pin $pin ([dict get $pins $pin]) is not a signal port of the schematic"
+            }
+        }
+
+        # Compare the related pins with the schematic domain
+        foreach pin [lsort [dict keys $pins]] {
+            if {![dict exists $text $cell $pin]} {
+                lappend failures "$cell: pin $pin is missing from the Liberty text"
+                continue
+            }
+            set attributes [dict get $text $cell $pin]
+            set related {}
+            foreach {key expected} [list related_power_pin $domain related_ground_pin $ground] {
+                if {![dict exists $attributes $key]} {
+                    lappend failures "$cell: pin $pin has no $key"
+                    continue
+                }
+                set value [dict get $attributes $key]
+                lappend related $key $value
+                if {![dict exists $pg_pins $value]} {
+                    lappend failures "$cell: pin $pin has $key $value, which is not a pg_pin of the cell"
+                }
+                if {$value ne $expected} {
+                    if {$key eq "related_ground_pin"} {
+                        set reason "expected $ground"
+                    } elseif {$domain eq ""} {
+                        set reason "the schematic has no devices"
+                    } else {
+                        set reason "the schematic's PMOS tie to $domain"
+                    }
+                    lappend failures "$cell: pin $pin has $key $value, $reason"
+                }
+            }
+            lappend rows "$cell pin $pin: [dict get $pins $pin] in OpenSTA, [join $related { }] in the text"
+        }
+    }
+    return [dict create failures $failures rows $rows]
+}

@@ -1,0 +1,165 @@
+# Liberty pg_pin tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases pg_pins]
+set passed 0
+set failed 0
+
+source [file join $root tests pg_pins_check.tcl]
+
+# Report one case
+proc check {name ok detail {lines {}}} {
+    if {$ok} {
+        incr ::passed
+        puts "PASS $name: $detail"
+    } else {
+        incr ::failed
+        puts "FAIL $name: $detail"
+    }
+    foreach line $lines {
+        puts "    $line"
+    }
+    flush stdout
+}
+
+# Check a Liberty file that must pass, and print what was read
+proc expect_pass {name liberty schematics detail} {
+    set result [pg_pins::check $liberty $schematics]
+    set failures [dict get $result failures]
+    set lines [expr {$failures eq "" ? [dict get $result rows] : $failures}]
+    check $name [expr {$failures eq ""}] $detail $lines
+}
+
+# Check a case that must fail with a message matching each pattern
+proc expect_failure {name liberty schematics patterns detail} {
+    set failures [dict get [pg_pins::check $liberty $schematics] failures]
+    set shown [expr {$failures eq "" ? "passed" : "failed"}]
+    set ok [expr {$failures ne ""}]
+    foreach pattern $patterns {
+        if {[lsearch -glob $failures $pattern] < 0} {
+            set ok 0
+        }
+    }
+    check $name $ok "$detail, check $shown" $failures
+}
+
+# Gather the cell folders and libraries
+set schematics [pg_pins::schematics [file join $root cells]]
+set tt [file join $root lib uvhold_sc__tt_025C_1v80.lib]
+set ss [file join $root lib uvhold_sc__ss_100C_1v60.lib]
+puts "pg_pins: $pg_pins::related_note"
+puts "pg_pins: [dict size $schematics] cell folders in cells/"
+
+# Pass the committed libraries
+puts "committed Liberty"
+expect_pass tt_025C_1v80 $tt $schematics "lib/[file tail $tt] against cells/"
+expect_pass ss_100C_1v60 $ss $schematics "lib/[file tail $ss] against cells/"
+
+# Fail each Liberty fault
+puts "Liberty faults"
+foreach {case patterns detail} {
+    always_on_vpwr {{uvhold_sc__lector_inv_1: pin A has related_power_pin VPWR, the schematic's PMOS tie to VDDC}}
+        "always-on pin A names VPWR"
+    pg_pin_missing {{uvhold_sc__lector_inv_1: supply port VDDC of the schematic is not a pg_pin}
+                    {uvhold_sc__lector_inv_1: pin A has related_power_pin VDDC, which is not a pg_pin of the cell}}
+        "lector_inv_1 without its VDDC pg_pin"
+    pg_type_wrong {{uvhold_sc__lector_inv_1: pg_pin VDDC has pg_type 'primary_power', expected backup_power}}
+        "VDDC typed primary_power"
+    cell_missing {{uvhold_sc__fill_8 has a cell folder but is not in the Liberty file}}
+        "fill_8 left out of the Liberty"
+    cell_extra {{uvhold_sc__fill_16 is in the Liberty file but has no cell folder}}
+        "fill_16 in the Liberty only"
+    related_ground_wrong {{uvhold_sc__inv_1: pin Y has related_ground_pin VNB, expected VGND}}
+        "inv_1 pin Y grounded on VNB"
+    related_power_missing {{uvhold_sc__inv_1: pin A has no related_power_pin}}
+        "inv_1 pin A without related_power_pin"
+    voltage_map_missing {{voltage_name 'VDDC' is not in the voltage_map}}
+        "no voltage_map entry for VDDC"
+    opensta_warning {{OpenSTA: Warning*timing_sense*}}
+        "an OpenSTA warning while reading"
+    garbled_cut {{OpenSTA: read_liberty failed:*garbled_cut.lib line*syntax error*}}
+        "file cut short inside a pin group"
+    liberty_absent {{Liberty file *liberty_absent.lib not found}}
+        "no such Liberty file"
+} {
+    expect_failure $case [file join $cases $case.lib] $schematics $patterns $detail
+}
+
+# Scan Liberty text directly
+puts "Liberty text"
+foreach {case pattern detail} {
+    text_comment_open {line 3: comment is not closed} "comment never closed"
+    text_string_open {line 3: string is not closed} "cell name never closed"
+    text_brace_extra {line 4: '\}' closes no group} "one closing brace too many"
+    text_twice {line 4: pin A of a sets related_power_pin twice} "related_power_pin given twice"
+    text_bus {line 4: a holds a bus group, which the check does not handle} "bus group"
+    garbled_cut {file ends inside the group opened at line 379} "file cut short inside a pin group"
+} {
+    set code [catch {pg_pins::read_liberty_text [file join $cases $case.lib]} message]
+    check $case [expr {$code == 1 && [string match $pattern $message]}] \
+        "$detail, [expr {$code == 1 ? "raised '$message'" : "returned '$message'"}]"
+}
+set pin {related_power_pin VDDC related_ground_pin VGND}
+set expected [dict create a [dict create A $pin B $pin Y {}]]
+set code [catch {pg_pins::read_liberty_text [file join $cases text_pins.lib]} found]
+check text_pins [expr {$code == 0 && $found eq $expected}] \
+    "two pins in one group and a continued attribute, [expr {$code == 0 ? "read '$found'" : "raised '$found'"}]"
+
+# Fail each schematic fault against the clean tt library
+puts "schematic faults"
+foreach {case cell patterns detail} {
+    domain_vpwr_then_vddc uvhold_sc__lector_inv_1 {{*PMOS diffusions tie to both VDDC (XMP) and VPWR (XMP2)}}
+        "pull-ups on VPWR then VDDC"
+    domain_vddc_then_vpwr uvhold_sc__lector_inv_1 {{*PMOS diffusions tie to both VDDC (XMP) and VPWR (XMP2)}}
+        "pull-ups on VDDC then VPWR"
+    domain_none uvhold_sc__lector_inv_1 {{*no PMOS drain or source ties to VPWR or VDDC}}
+        "no pull-up on a supply"
+    device_nokit uvhold_sc__inv_1 {{*XMP uses nokit__pfet_01v8_hvt, which is not a sky130 MOSFET}}
+        "pull-up model from another kit"
+    pininfo_missing uvhold_sc__inv_1 {{*no \*.PININFO line}}
+        "no pin directions"
+    ports_differ uvhold_sc__inv_1 {{*.subckt ports * differ from \*.PININFO ports *}}
+        ".subckt and *.PININFO disagree"
+    ends_missing uvhold_sc__inv_1 {{*.subckt uvhold_sc__inv_1 has no .ends}}
+        "netlist cut short"
+    direction_bidirect uvhold_sc__inv_1 {{uvhold_sc__inv_1: pin A is input in Liberty, bidirect in the schematic}}
+        "A marked inout"
+    supply_dropped uvhold_sc__inv_1 {{uvhold_sc__inv_1: pg_pin VDDC is not a supply port of the schematic}}
+        "schematic without VDDC"
+    tap_with_signal uvhold_sc__tap_1 {{*signal ports A but no devices}}
+        "tap with a signal port"
+    netlist_absent uvhold_sc__fill_1 {{uvhold_sc__fill_1 schematic: *netlist_absent.spice not found}}
+        "cell folder without its netlist"
+} {
+    set edited $schematics
+    dict set edited $cell [file join $cases $case.spice]
+    expect_failure $case $tt $edited $patterns $detail
+}
+
+# Pass schematics drawn another way
+puts "schematic variants"
+foreach {case cell detail} {
+    domain_drain_vddc uvhold_sc__lector_inv_1 "pull-up with its drain node on VDDC"
+    domain_continued uvhold_sc__lector_inv_1 "pull-up split over a continuation line"
+} {
+    set edited $schematics
+    dict set edited $cell [file join $cases $case.spice]
+    set failures [dict get [pg_pins::check $tt $edited] failures]
+    check $case [expr {$failures eq ""}] "$detail, lector_inv_1 stays on VDDC" $failures
+}
+
+# Fail without a working OpenSTA
+# The stand-ins for sta run through sh, so they need no execute bit.
+puts "tools"
+foreach {case shell patterns detail} {
+    absent_sta {} {{OpenSTA (*absent_sta) could not be run:*}} "sta not on the path"
+    sta_exit_status /bin/sh {{OpenSTA exited with status 2}} "sta exits with status 2"
+    sta_no_end /bin/sh {{OpenSTA stopped before the end of its report}} "sta stops part way"
+    sta_bad_record /bin/sh {{probe line not understood: probe pin uvhold_sc__inv_1}} "sta prints a short record"
+} {
+    set pg_pins::sta [concat $shell [list [file join $cases $case]]]
+    expect_failure $case $tt $schematics $patterns $detail
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

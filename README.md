@@ -2,7 +2,7 @@
 
 uvhold is a SKY130 standard-cell library for the sleep controller of a battery sensor node, and the controller block that proves it. The controller is always on: it counts ticks of the low-frequency oscillator while the rest of the node sleeps, keeps a 16-bit compare value through power-down, and drives the header switch that cuts the sleep domain. Every cell is built from source: an xschem schematic, a Magic layout painted by Tcl procedures, and the views written from those two.
 
-The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, and the cell template is described in `doc/template.rst`.
+The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, the cell template is described in `doc/template.rst`, and the characteriser in `doc/characterisation.rst`. Each cell's datasheet is `cells/NAME/NAME.md`.
 
 ## Cells
 
@@ -17,7 +17,7 @@ The areas are the `area_um2` figures that `signoff run signoff/uvhold.toml` prin
 
 ## Tools
 
-You need the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, xschem, Netgen, ngspice, KLayout's Python module (`$PYTHON_EXE`, or `python3` if it has `klayout`), tclsh and GNU make. The project also needs `signoff`, the sign-off command, which judges what the project builds: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, the specification's rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+You need the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, xschem, Netgen, ngspice, Icarus Verilog, OpenSTA (`sta`), KLayout's Python module (`$PYTHON_EXE`, or `python3` if it has `klayout`), tclsh and GNU make. The project also needs `signoff`, the sign-off command, which judges what the project builds: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, the specification's rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -26,15 +26,19 @@ Build the library, then run the project's tests and sign-off:
     make
     make test
 
-`make` exports the schematics, paints every layout and writes GDS and LEF into `build/`. `make test` runs the template tests and then `signoff run signoff/uvhold.toml`. After you change a schematic or a layout, run `make views` to copy the rebuilt LEF and netlists over the committed ones, because sign-off holds the committed views to the rebuilt ones.
+`make` exports the schematics, paints every layout and writes GDS and LEF into `build/`. `make test` characterises the cells, runs the project's tests and the kit reference run, and then `signoff run signoff/uvhold.toml`. After you change a schematic, a layout or the characteriser, run `make views` to copy the rebuilt LEF, netlists, Liberty, Verilog models, datasheets and logic steps over the committed ones, because sign-off holds the committed views to the rebuilt ones.
 
 | Target | What it does |
 |---|---|
 | `cells` | exports the schematics and paints the layouts (the default, also `all`) |
-| `views` | copies the rebuilt LEF and netlists over the committed ones |
+| `lib` | characterises the extracted cells at both corners into `build/char/uvhold_sc/`, and writes the Verilog models and datasheets from that Liberty |
+| `views` | copies the rebuilt views over the committed ones |
 | `extract` | writes the extracted netlists to `build/extracted/` with `signoff extract` |
+| `kit-reference` | characterises the kit's inv_1 and nand2_1 and compares them with the kit's tables (`signoff/kit_reference.toml`) |
 | `signoff` | runs the whole sign-off |
-| `test` | runs the project's tests, then the whole sign-off |
+| `test` | runs the project's tests, the kit reference run, then the whole sign-off |
 | `clean` | removes `build/` |
 
-CI runs `.ci/run`, which installs the Debian packages the build uses, creates `$HOME/.xschem` and runs `make test`.
+The characteriser runs one ngspice process for each core. It takes about 3.5 minutes on two cores; `doc/budget.rst` keeps the measured times.
+
+CI runs `.ci/run`, which installs the Debian packages the build uses, creates `$HOME/.xschem` and runs `make test`. It passes only if both sign-off runs, the kit reference run's and the library's, end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
