@@ -14,6 +14,18 @@ file mkdir $work
 
 set workers [expr {min([char::pool::cores], 2)}]
 
+# Extract the netlists that the cases read, keeping any failure for the cases that need them
+set extracted ""
+foreach {config cells} {
+    signoff/uvhold.toml {uvhold_sc__inv_1 uvhold_sc__lector_inv_1}
+    signoff/kit_reference.toml sky130_fd_sc_hd__nand2_1
+} {
+    if {[catch {char::extract [dict create config $config] $root $cells} message]} {
+        set extracted $message
+        puts "extraction failed: $message"
+    }
+}
+
 # Read the listed misses, the rows tests:char:CASE of the pending list
 set misses {}
 foreach line [split [char::slurp [file join $root signoff pending]] \n] {
@@ -550,8 +562,8 @@ run_case finish_clean {
 }
 foreach {name source pattern} [list \
         missing "" "test/missing: cannot read */finish/missing/ngspice.log; see *" \
-        truncated [file join $cases truncated_leakage.log] "test/truncated: the output ends before DONE*; see */finish/truncated/ngspice.log" \
-        garbled [file join $cases garbled_leakage.log] "test/garbled: line 18: VPWR is '-4.56926E-l5', not a number*"] {
+        truncated [file join $cases truncated_leakage.txt] "test/truncated: the output ends before DONE*; see */finish/truncated/ngspice.log" \
+        garbled [file join $cases garbled_leakage.txt] "test/garbled: line 18: VPWR is '-4.56926E-l5', not a number*"] {
     run_case finish_$name {
         finish_log $name $source
         set stopped [expr {[llength $char::pool::queue] == 0 && $char::pool::finished
@@ -590,10 +602,8 @@ set prepared [catch {
     if {$pdk_root eq "" || ![file isdirectory [file join $pdk_root sky130A]]} {
         error "PDK_ROOT does not hold sky130A"
     }
-    foreach netlist {uvhold_sc__inv_1 sky130_fd_sc_hd__nand2_1} {
-        if {![file readable [file join $root build extracted $netlist.spice]]} {
-            error "build/extracted/$netlist.spice is missing; run signoff extract signoff/uvhold.toml and signoff/kit_reference.toml"
-        }
+    if {$extracted ne ""} {
+        error $extracted
     }
 
     # Describe the ideal cells as describe would, counting the driver as a device so that cell_jobs keeps them
