@@ -237,7 +237,30 @@ and the corner is listed in ``signoff/pending`` with this figure.
 Tests
 -----
 
-``tests/test_char.tcl`` tests the characteriser, ``tests/test_views.tcl`` the
-Liberty reader and both generators, and ``tests/test_pg_pins.tcl`` reads both
-Liberty files back through OpenSTA and holds their pg_pins and related power
-pins to the schematics. ``make test`` runs all three.
+``make test`` runs three test files.
+
+* ``tests/test_char.tcl`` tests the characteriser. One delay and slew point
+  of an ideal driver into an RC load is held to the hand calculation within
+  2%, inv_1's pin capacitance to an AC measurement averaged over the swing
+  within 15%, one leakage state to a DC sweep within 1%, and the LECTOR's 90%
+  settling time to its own waveform from a second simulation at the default
+  step control within 3%. The stacked nand2_1's leakage with both inputs low
+  is compared at two gmin values. Every limit that the characteriser applies
+  is tried just past it on both sides, every pick of a worst or greatest in
+  both orders, and missing, truncated and garbled ngspice output must stop
+  it. A case that fails and is listed as ``tests:char:CASE`` in
+  ``signoff/pending`` is printed as a miss and does not fail the run.
+* ``tests/test_views.tcl`` tests the Liberty reader and both generators,
+  and simulates the power-aware models in Icarus.
+* ``tests/test_pg_pins.tcl`` reads both Liberty files through OpenSTA and
+  holds each cell's pg_pins, pins and directions to its schematic, and each
+  signal pin's related power pin to the domain of the schematic's PMOS
+  devices. OpenSTA 3.1 reads ``related_power_pin`` and ``related_ground_pin``
+  but reports them through no command or property, so the test takes those
+  two attributes from the Liberty text and checks that each names a pg_pin
+  that OpenSTA loaded.
+
+With gmin at 1e-15 the nand2_1's leakage with both inputs low reads 19.5%
+above the figure at 1e-18, while 1e-18 and 1e-21 agree within 0.3%, so only
+the locked 1e-18 gives a converged stack leakage. The case at 1e-15 is the
+listed miss ``tests:char:gmin_nand2_00``.

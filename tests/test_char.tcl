@@ -653,12 +653,18 @@ proc crosscheck_deck {corner pdk_root inv_load} {
     lappend lines ".lib \"[file join $pdk_root sky130A libs.tech combined sky130.lib.spice]\" [dict get $corner process]"
     lappend lines ".temp [dict get $corner temp]" ".option gmin=1e-18"
     lappend lines ".include \"[file join $::root build extracted uvhold_sc__inv_1.spice]\""
-    lappend lines ".include \"[file join $::cases ideal_cap.spice]\"" ""
+    lappend lines ".include \"[file join $::cases ideal_cap.spice]\""
+    lappend lines ".include \"[file join $::root build extracted uvhold_sc__lector_inv_1.spice]\"" ""
     foreach {supply level} [list VPWR $vdd VDDC $vdd VPB $vdd VGND 0 VNB 0] {
         lappend lines "V_$supply $supply 0 $level"
     }
     lappend lines "V_A_INV A_INV 0 dc 0 ac 1" "X_INV A_INV VDDC VGND VNB VPB VPWR Y_INV uvhold_sc__inv_1" "C_INV Y_INV 0 $inv_load"
-    lappend lines "V_A_CAP A_CAP 0 dc 0 ac 1" "X_CAP A_CAP 0 0 0 0 0 Y_CAP ideal_cap" ""
+    lappend lines "V_A_CAP A_CAP 0 dc 0 ac 1" "X_CAP A_CAP 0 0 0 0 0 Y_CAP ideal_cap"
+
+    # Give the LECTOR inverter supplies of its own, so that the leakage sums leave it out
+    lappend lines "V_L_VDDC L_VDDC 0 $vdd" "V_L_VPWR L_VPWR 0 $vdd" \
+        "V_A_LEC A_LEC 0 pwl(0 $vdd 1n $vdd [expr {1e-9 + $::settle_slew / 0.6}] 0)" \
+        "X_LEC A_LEC L_VDDC 0 0 L_VDDC L_VPWR Y_LEC uvhold_sc__lector_inv_1" "C_LEC Y_LEC 0 $::settle_load" ""
     lappend lines ".control" "let step = 0" "while step <= $::bias_steps"
     lappend lines "  let bias = $vdd * step / $::bias_steps" \
         "  alter V_A_INV dc = \$&bias" "  alter V_A_CAP dc = \$&bias" "  ac lin 1 1e6 1e6" \
@@ -674,9 +680,17 @@ proc crosscheck_deck {corner pdk_root inv_load} {
         }
         lappend lines "echo \"$fields\""
     }
+
+    # Run the LECTOR's rise under the default step control and write the waveform for the test to read
+    lappend lines "tran 1n $::settle_stop" "wrdata settle.txt v(A_LEC) v(Y_LEC)"
     lappend lines "echo \"DONE\"" ".endc" ".end" ""
     return [join $lines \n]
 }
+
+# Time the LECTOR's 90% rise at the fastest slew and largest load of its grid
+set settle_slew 1e-11
+set settle_load 2e-14
+set settle_stop 8e-6
 
 # Start the cross-check beside the pool, then run the characteriser's decks
 set outputs {}
@@ -783,6 +797,53 @@ foreach edge {rise fall} {
             }
         }
     }
+}
+
+# Find the first time a waveform column crosses a level in the given sense, interpolating linearly
+proc first_crossing {rows column level sense} {
+    set previous ""
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$previous ne ""} {
+            lassign $previous before_time before_value
+            if {($sense eq "rise" && $before_value < $level && $value >= $level)
+                    || ($sense eq "fall" && $before_value > $level && $value <= $level)} {
+                return [expr {$before_time + ($level - $before_value) * ($time - $before_time) / ($value - $before_value)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    error "the waveform never crosses $level in a $sense"
+}
+
+# Check the LECTOR's settling time from its own waveform, against the Liberty's max_transition
+sim_case settle_second_method {
+    set path [file join $work crosscheck settle.txt]
+    if {![file readable $path]} {
+        error "the cross-check wrote no [file tail $path]"
+    }
+    set rows {}
+    foreach line [split [char::slurp $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
+            error "cannot read '$line' in [file tail $path]"
+        }
+        lappend rows [list [lindex $words 0] [lindex $words 1] [lindex $words 3]]
+    }
+    set vdd [dict get $uvhold_tt vdd]
+    set t_in [first_crossing $rows 1 [expr {0.5 * $vdd}] fall]
+    set t_out [first_crossing $rows 2 [expr {0.9 * $vdd}] rise]
+    set text [char::slurp [file join $root lib uvhold_sc__tt_025C_1v80.lib]]
+    set start [string first {cell ("uvhold_sc__lector_inv_1")} $text]
+    if {$start < 0 || ![regexp -start $start {pin \("Y"\) \{[^\}]*?max_transition : (\S+);} $text -> liberty]} {
+        error "no max_transition for uvhold_sc__lector_inv_1 Y in lib/uvhold_sc__tt_025C_1v80.lib"
+    }
+    compare [expr {$t_out - $t_in}] [expr {$liberty * 1e-9}] 0.03 ns 1e9 \
+        "uvhold_sc__lector_inv_1 90% settling from a waveform at 1 ns steps against Liberty's max_transition"
 }
 
 # Read the cross-check once
