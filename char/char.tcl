@@ -47,21 +47,7 @@ proc char::options {arguments} {
 
 # Load a setup file into a dict, checking every key
 proc char::load_setup {path} {
-    set text [slurp $path]
-    set interp [interp create -safe]
-    if {[catch {$interp eval $text} message]} {
-        interp delete $interp
-        fail "$path: $message"
-    }
-    set setup {}
-    foreach key {library config limits lef supplies pg_types domains grids cells} {
-        if {![$interp eval [list info exists $key]]} {
-            interp delete $interp
-            fail "$path does not set '$key'"
-        }
-        dict set setup $key [$interp eval [list set $key]]
-    }
-    interp delete $interp
+    set setup [read_setup $path {library config limits lef supplies pg_types domains grids cells}]
 
     # Check the grids
     dict for {name grid} [dict get $setup grids] {
@@ -323,17 +309,26 @@ proc char::assemble {setup cells corner outputs settles} {
             dict set lib grids $used [dict create slews_ns [dict get $grid slews] loads_pf [dict get $grid loads]]
         }
     }
-    set grounds [lmap {supply type} [dict get $setup pg_types] {expr {$type eq "primary_ground" ? $supply : [continue]}}]
+    set primary {}
+    dict for {supply type} [dict get $setup pg_types] {
+        dict set primary $type $supply
+    }
+    foreach type {primary_power primary_ground} {
+        if {![dict exists $primary $type]} {
+            fail "the setup's pg_types name no $type"
+        }
+    }
 
     set library_cells {}
     dict for {name cell} $cells {
-        set entry [dict create name $name area [dict get $cell area] pg_pins [dict get $cell pg_pins] \
-            inputs {} outputs {} always_on 0 dont_use 0 \
-            power_pin [dict get $domains [expr {[dict exists $cell domain] ? [dict get $cell domain] : [lindex [dict keys $domains] 0]}]] \
-            ground_pin [lindex $grounds 0]]
-        if {[dict exists $cell domain] && [dict get $domains [dict get $cell domain]] ne [dict get $domains [lindex [dict keys $domains] 0]]} {
-            dict set entry always_on 1
+        # Relate a cell's pins to its domain's supply; one off the primary power is always on
+        set power [dict get $primary primary_power]
+        if {[dict exists $cell domain]} {
+            set power [dict get $domains [dict get $cell domain]]
         }
+        set entry [dict create name $name area [dict get $cell area] pg_pins [dict get $cell pg_pins] \
+            inputs {} outputs {} dont_use 0 power_pin $power ground_pin [dict get $primary primary_ground] \
+            always_on [expr {$power ne [dict get $primary primary_power]}]]
         if {![dict exists $cell functions]} {
             dict set entry dont_use 1
         }

@@ -12,28 +12,12 @@ proc char::datasheet::usage {} {
     return "usage: tclsh char/datasheet.tcl SETUP TT_LIB SS_LIB OUT_DIR"
 }
 
-# Read the cells and domains of a setup file in a safe interpreter
+# Read the cells and domains of a setup file
 proc char::datasheet::load_setup {path} {
     if {![file isfile $path] || ![file readable $path]} {
         fail "$path: no such setup file"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set interp [interp create -safe]
-    if {[catch {$interp eval $text} message]} {
-        interp delete $interp
-        fail "$path: $message"
-    }
-    set setup {}
-    foreach key {domains cells} {
-        if {![$interp eval [list info exists $key]]} {
-            interp delete $interp
-            fail "$path does not set '$key'"
-        }
-        dict set setup $key [$interp eval [list set $key]]
-    }
-    interp delete $interp
+    set setup [char::read_setup $path {domains cells}]
 
     # Check each cell's about line and domain
     dict for {name cell} [dict get $setup cells] {
@@ -411,11 +395,7 @@ proc char::datasheet::main {arguments} {
 
     dict for {name text} $sheets {
         set path [file join $out_dir $name $name.md]
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        fconfigure $channel -encoding utf-8
-        puts -nonewline $channel $text
-        close $channel
+        char::spill $path $text
         puts "datasheet: wrote $path"
     }
 }

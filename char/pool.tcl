@@ -50,7 +50,6 @@ proc char::pool::launch {job} {
 # Log each line, count points, and finish the job at the end of its output
 proc char::pool::receive {id} {
     variable running
-    variable outputs
     set entry [dict get $running $id]
     set pipe [dict get $entry pipe]
     set log [dict get $entry log]

@@ -37,8 +37,29 @@ proc char::slurp {path} {
 proc char::spill {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
+}
+
+# Read the named variables of a setup file, run in a safe interpreter
+proc char::read_setup {path keys} {
+    set text [slurp $path]
+    set interp [interp create -safe]
+    if {[catch {$interp eval $text} message]} {
+        interp delete $interp
+        fail "$path: $message"
+    }
+    set setup {}
+    foreach key $keys {
+        if {![$interp eval [list info exists $key]]} {
+            interp delete $interp
+            fail "$path does not set '$key'"
+        }
+        dict set setup $key [$interp eval [list set $key]]
+    }
+    interp delete $interp
+    return $setup
 }
 
 # Read the [[corner]] tables of a sign-off limits file

@@ -1,5 +1,6 @@
 # Verilog model generator
 
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 source [file join [file dirname [file normalize [info script]]] libread.tcl]
 
 namespace eval char::verilog {
@@ -366,10 +367,7 @@ proc char::verilog::main {arguments} {
 
     dict for {name text} $models {
         set path [file join $out_dir $name $name.v]
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
+        char::spill $path $text
         puts "verilog: wrote $path"
     }
 }

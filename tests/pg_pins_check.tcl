@@ -1,5 +1,7 @@
 # Liberty supply pins against the schematics
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] char libread.tcl]
+
 namespace eval pg_pins {
     variable here [file dirname [file normalize [info script]]]
     variable sta [expr {[info exists ::env(STA_EXE)] ? $::env(STA_EXE) : "sta"}]
@@ -176,189 +178,32 @@ proc pg_pins::read_schematic {path cell} {
     return [dict create supplies $supplies signals $signals domain $domain]
 }
 
-# Split a Liberty text into words, strings and punctuation
-proc pg_pins::liberty_tokens {text} {
-    set tokens {}
-    set line 1
-    set index 0
-    set length [string length $text]
-    while {$index < $length} {
-        set char [string index $text $index]
-
-        # Skip blanks and line continuations
-        if {$char eq "\n"} {
-            incr line
-            incr index
-            continue
-        }
-        if {[string is space $char] || $char eq "\\"} {
-            incr index
-            continue
-        }
-
-        # Skip a comment
-        if {[string range $text $index $index+1] eq "/*"} {
-            set end [string first */ $text $index+2]
-            if {$end < 0} {
-                error "line $line: comment is not closed"
-            }
-            incr line [regexp -all \n [string range $text $index $end]]
-            set index [expr {$end + 2}]
-            continue
-        }
-
-        # Take a quoted string
-        if {$char eq "\""} {
-            set start $index
-            incr index
-            while {$index < $length && [string index $text $index] ne "\""} {
-                incr index [expr {[string index $text $index] eq "\\" ? 2 : 1}]
-            }
-            if {$index >= $length} {
-                error "line $line: string is not closed"
-            }
-            set value [string range $text $start+1 $index-1]
-            lappend tokens [list string $value $line]
-            incr line [regexp -all \n $value]
-            incr index
-            continue
-        }
-
-        # Take punctuation or a word
-        if {$char in {\{ \} ( ) : ; ,}} {
-            lappend tokens [list punct $char $line]
-            incr index
-            continue
-        }
-        if {[regexp -indices -start $index {[\s{}():;,"\\]} $text match]} {
-            set end [expr {[lindex $match 0] - 1}]
-        } else {
-            set end [expr {$length - 1}]
-        }
-        lappend tokens [list word [string range $text $index $end] $line]
-        set index [expr {$end + 1}]
-    }
-    return $tokens
-}
-
-# Parse Liberty statements up to a closing brace or the end of the tokens
-proc pg_pins::liberty_statements {tokens position_name opened} {
-    upvar $position_name position
-    set statements {}
-    set count [llength $tokens]
-    while 1 {
-        if {$position >= $count} {
-            if {$opened ne ""} {
-                error "file ends inside the group opened at line $opened"
-            }
-            return $statements
-        }
-        lassign [lindex $tokens $position] kind text line
-        incr position
-        if {$kind eq "punct" && $text eq "\}"} {
-            if {$opened eq ""} {
-                error "line $line: '\}' closes no group"
-            }
-            return $statements
-        }
-        if {$kind ne "word"} {
-            error "line $line: expected a name, found '$text'"
-        }
-        set name $text
-
-        # Read a simple attribute
-        lassign [lindex $tokens $position] kind text
-        if {$kind eq "punct" && $text eq ":"} {
-            incr position
-            set value {}
-            while 1 {
-                if {$position >= $count} {
-                    error "line $line: attribute $name has no ';'"
-                }
-                lassign [lindex $tokens $position] kind text
-                incr position
-                if {$kind eq "punct" && $text eq ";"} break
-                if {$kind eq "punct"} {
-                    error "line $line: attribute $name holds '$text'"
-                }
-                lappend value $text
-            }
-            lappend statements [list attribute $name [join $value] $line]
-            continue
-        }
-
-        # Read the arguments of a group or complex attribute
-        if {!($kind eq "punct" && $text eq "(")} {
-            error "line $line: expected ':' or '(' after $name"
-        }
-        incr position
-        set arguments {}
-        while 1 {
-            if {$position >= $count} {
-                error "line $line: $name has no ')'"
-            }
-            lassign [lindex $tokens $position] kind text
-            incr position
-            if {$kind eq "punct" && $text eq ")"} break
-            if {$kind eq "punct" && $text eq ","} continue
-            if {$kind eq "punct"} {
-                error "line $line: arguments of $name hold '$text'"
-            }
-            lappend arguments $text
-        }
-        lassign [lindex $tokens $position] kind text
-        incr position
-        if {$kind eq "punct" && $text eq "\{"} {
-            set children [liberty_statements $tokens position $line]
-            lappend statements [list group $name $arguments $line $children]
-        } elseif {$kind eq "punct" && $text eq ";"} {
-            lappend statements [list complex $name $arguments $line]
-        } else {
-            error "line $line: $name (...) is followed by neither '\{' nor ';'"
-        }
-    }
-}
-
 # Read each pin's related pins from the Liberty text
 proc pg_pins::read_liberty_text {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    set position 0
-    set statements [liberty_statements [liberty_tokens $text] position ""]
-    set libraries [lmap statement $statements {
-        if {[lindex $statement 0] ne "group" || [lindex $statement 1] ne "library"} continue
-        set statement
-    }]
-    if {[llength $libraries] != 1 || [llength $statements] != 1} {
-        error "expected one library group and nothing else at the top level"
-    }
+    set library [char::libread::load $path]
 
     # Walk the cells and their pins
     set cells {}
-    foreach statement [lindex $libraries 0 4] {
-        lassign $statement kind name arguments line children
-        if {$kind ne "group" || $name ne "cell"} continue
-        set cell [lindex $arguments 0]
-        dict set cells $cell {}
-        foreach child $children {
-            lassign $child kind name arguments line grandchildren
-            if {$kind ne "group"} continue
-            if {$name in {bus bundle}} {
-                error "line $line: $cell holds a $name group, which the check does not handle"
+    foreach cell [char::libread::children $library cell] {
+        set name [char::libread::name $cell]
+        dict set cells $name {}
+        foreach group [char::libread::children $cell] {
+            set kind [dict get $group kind]
+            if {$kind in {bus bundle}} {
+                error "[char::libread::where $group]: $name holds a $kind group, which the check does not handle"
             }
-            if {$name ne "pin"} continue
+            if {$kind ne "pin"} continue
             set attributes {}
-            foreach attribute $grandchildren {
-                lassign $attribute kind key value
-                if {$kind ne "attribute" || $key ni {related_power_pin related_ground_pin}} continue
+            foreach entry [dict get $group attributes] {
+                lassign $entry key value
+                if {$key ni {related_power_pin related_ground_pin}} continue
                 if {[dict exists $attributes $key]} {
-                    error "line $line: pin [join $arguments ,] of $cell sets $key twice"
+                    error "[char::libread::where $group]: pin [join [dict get $group names] ,] of $name sets $key twice"
                 }
                 dict set attributes $key $value
             }
-            foreach pin $arguments {
-                dict set cells $cell $pin $attributes
+            foreach pin [dict get $group names] {
+                dict set cells $name $pin $attributes
             }
         }
     }

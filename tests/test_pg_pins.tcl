@@ -85,15 +85,15 @@ foreach {case patterns detail} {
     expect_failure $case [file join $cases $case.lib] $schematics $patterns $detail
 }
 
-# Scan Liberty text directly
+# Read Liberty text directly
 puts "Liberty text"
 foreach {case pattern detail} {
-    text_comment_open {line 3: comment is not closed} "comment never closed"
-    text_string_open {line 3: string is not closed} "cell name never closed"
-    text_brace_extra {line 4: '\}' closes no group} "one closing brace too many"
-    text_twice {line 4: pin A of a sets related_power_pin twice} "related_power_pin given twice"
-    text_bus {line 4: a holds a bus group, which the check does not handle} "bus group"
-    garbled_cut {file ends inside the group opened at line 379} "file cut short inside a pin group"
+    text_comment_open {*text_comment_open.lib:3: the comment opened here is never closed} "comment never closed"
+    text_string_open {*text_string_open.lib:3: the string opened here is never closed} "cell name never closed"
+    text_brace_extra {*text_brace_extra.lib:4: '\}' closes no group*} "one closing brace too many"
+    text_twice {*text_twice.lib:4: pin A of a sets related_power_pin twice} "related_power_pin given twice"
+    text_bus {*text_bus.lib:4: a holds a bus group, which the check does not handle} "bus group"
+    garbled_cut {*garbled_cut.lib:379: the pin (A) group opened here is never closed*} "file cut short inside a pin group"
 } {
     set code [catch {pg_pins::read_liberty_text [file join $cases $case.lib]} message]
     check $case [expr {$code == 1 && [string match $pattern $message]}] \
