@@ -13,7 +13,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 CHAR := build/char/uvhold_sc
 BUILT_LIBS := $(CORNERS:%=$(CHAR)/lib/uvhold_sc__%.lib)
 
-.PHONY: all cells netlists layouts views extract lib kit-reference signoff study-check test clean
+.PHONY: all cells netlists layouts views extract lib kit-reference signoff study-check pdn-smoke test clean
 
 all: cells
 
@@ -76,6 +76,14 @@ study-check:
 	mkdir -p build/study/lector_sizing/settle
 	set -o pipefail; cd build/study/lector_sizing/settle && ngspice -b ../../../../study/lector_sizing/leakage_settle.sp | grep leakage_settle
 	tclsh study/lector_sizing/crosscheck.tcl $(LT1_WIDTH) $(LT2_LENGTH) 20f 6e-6
+
+# Insert the headers with pdngen on a small floorplan
+PDN_SMOKE_ROWS ?= 16
+PDN_SMOKE_HEADER_LEF := $(patsubst cells/%/,build/lef/%.lef,$(wildcard cells/uvhold_sc__header_*/))
+pdn-smoke: $(PDN_SMOKE_HEADER_LEF)
+	mkdir -p build/pdn_smoke
+	set -o pipefail; PDN_SMOKE_ROWS=$(PDN_SMOKE_ROWS) \
+		openroad -exit -no_init -threads 1 block/pdn_smoke.tcl 2>&1 | tee build/pdn_smoke/rows_$(PDN_SMOKE_ROWS).log
 
 test: cells lib
 	time $(PYTHON_EXE) tests/test_template.py

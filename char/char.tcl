@@ -78,6 +78,7 @@ proc char::load_setup {path} {
 
     # Check the cells
     dict for {name cell} [dict get $setup cells] {
+        check_switch $path $setup $name $cell
         if {[dict exists $cell functions]} {
             foreach key {domain grid} {
                 if {![dict exists $cell $key]} {
@@ -96,6 +97,34 @@ proc char::load_setup {path} {
         }
     }
     return $setup
+}
+
+# Check the keys of a power-switch cell, and that no other cell uses them
+proc char::check_switch {path setup name cell} {
+    if {![dict exists $cell kind]} {
+        foreach key {drives off} {
+            if {[dict exists $cell $key]} {
+                fail "$path: cell $name has '$key', which only a cell of kind switch may have"
+            }
+        }
+        return
+    }
+    if {[dict get $cell kind] ne "switch"} {
+        fail "$path: cell $name has kind '[dict get $cell kind]'; the characteriser knows only kind switch"
+    }
+    foreach key {drives off functions domain} {
+        if {![dict exists $cell $key]} {
+            fail "$path: switch cell $name has no '$key'"
+        }
+    }
+    set drives [dict get $cell drives]
+    if {![dict exists $setup supplies $drives] || [dict get $setup supplies $drives] ne "vdd"} {
+        fail "$path: switch cell $name drives '$drives', which 'supplies' does not name as a vdd supply"
+    }
+    set domain [dict get $cell domain]
+    if {[dict exists $setup domains $domain] && [dict get $setup domains $domain] eq $drives} {
+        fail "$path: switch cell $name drives $drives, the supply of its own domain $domain"
+    }
 }
 
 # Run signoff extract for the cells, so that every figure comes from its netlist
@@ -148,6 +177,9 @@ proc char::describe {setup root pdk_root} {
             }
             char::function_expr [dict get $cell functions $output] $inputs
         }
+        if {[dict exists $cell off]} {
+            char::function_expr [dict get $cell off] $inputs
+        }
         dict set cell name $name
         dict set cell netlist $netlist
         dict set cell ports $ports
@@ -196,6 +228,12 @@ proc char::cell_jobs {setup cell corner options root pdk_root typical} {
     set base [dict create cell $name corner $corner pdk_root $pdk_root gmin [dict get $options gmin] \
         netlist [dict get $cell netlist] supplies [dict get $setup supplies] \
         ports [dict get $cell ports] inputs [dict get $cell inputs]]
+
+    # Leave a switch's output supply to the cell alone, with no source on it
+    if {[dict exists $cell drives]} {
+        dict set base open [list [dict get $cell drives]]
+        dict set base off [dict get $cell off]
+    }
     set folder [file join [dict get $options out] runs [dict get $corner name] $name]
     set corner_name [dict get $corner name]
 
@@ -331,6 +369,18 @@ proc char::assemble {setup cells corner outputs settles} {
             always_on [expr {$power ne [dict get $primary primary_power]}]]
         if {![dict exists $cell functions]} {
             dict set entry dont_use 1
+        }
+
+        # Give a switch its own supply types: its domain's supply feeds the one it drives.
+        # Keep it dont_use, since a resizer would take its acknowledge for a buffer.
+        if {[dict exists $cell drives]} {
+            set drives [dict get $cell drives]
+            dict set entry always_on 0
+            dict set entry dont_use 1
+            dict set entry pg_types [dict create $power primary_power $drives internal_power]
+            set named [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $cell off]]
+            dict set entry switch [dict create pin $drives function [dict get $cell off] source $power \
+                pins [lmap pin [dict get $cell inputs] {expr {$pin in $named ? $pin : [continue]}}]]
         }
 
         # Leakage of each state, and their mean

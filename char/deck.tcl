@@ -21,11 +21,60 @@ proc char::deck_head {title job} {
     return $lines
 }
 
+# List the supplies that the cell drives itself, which get no source
+proc char::open_supplies {job} {
+    if {[dict exists $job open]} {
+        return [dict get $job open]
+    }
+    return {}
+}
+
+# Find which way each of a switch's output supplies moves in an arc, leaving out those that hold
+proc char::supply_edges {job} {
+    if {![dict exists $job off] || ![dict exists $job side]} {
+        return {}
+    }
+    set pin [dict get $job pin]
+    set rising [expr {[dict get $job edge] eq "rise"}]
+    set inputs [dict get $job inputs]
+    set before [evaluate [dict get $job off] $inputs [dict merge [dict get $job side] [list $pin [expr {!$rising}]]]]
+    set after [evaluate [dict get $job off] $inputs [dict merge [dict get $job side] [list $pin $rising]]]
+    if {$before == $after} {
+        return {}
+    }
+    set result {}
+    foreach supply [open_supplies $job] {
+        dict set result $supply [expr {$after ? "fall" : "rise"}]
+    }
+    return $result
+}
+
+# Give an output's last threshold in shares of the supply: its slew threshold, or the settling
+# level of a settle run or of a switch, whose buffer drives the fingers' gates past that threshold
+proc char::last_threshold {job rising} {
+    variable slew_low
+    variable slew_high
+    variable settle_level
+    variable switch_settle_level
+    if {[dict get $job type] eq "settle"} {
+        set share $settle_level
+    } elseif {[dict exists $job off]} {
+        set share $switch_settle_level
+    } else {
+        return [expr {$rising ? $slew_high : $slew_low}]
+    }
+    return [expr {$rising ? $share : 1 - $share}]
+}
+
 # Write the supply sources and the cell instance
 proc char::deck_cell {job inputs} {
     set vdd [dict get $job corner vdd]
     set lines [list "" "* Supplies"]
     dict for {supply level} [dict get $job supplies] {
+        if {$supply in [open_supplies $job]} {
+            lappend lines "* $supply is driven by the cell alone"
+            continue
+        }
         set value [expr {$level eq "vdd" ? $vdd : $level}]
         lappend lines "V_$supply $supply 0 [num $value]"
     }
@@ -42,7 +91,7 @@ proc char::deck_cell {job inputs} {
 proc char::powered {job} {
     set result {}
     dict for {supply level} [dict get $job supplies] {
-        if {$level eq "vdd"} {
+        if {$level eq "vdd" && $supply ni [open_supplies $job]} {
             lappend result $supply
         }
     }
@@ -70,6 +119,10 @@ proc char::leakage_deck {job} {
             lappend lines "let i_$supply = i(V_$supply)"
             append fields " $supply=\$&i_$supply"
         }
+        foreach supply [open_supplies $job] {
+            lappend lines "let v_$supply = v($supply)"
+            append fields " v_$supply=\$&v_$supply"
+        }
         lappend lines "echo \"$fields\"" "destroy all"
     }
     lappend lines "echo \"DONE\"" ".endc" ".end" ""
@@ -85,6 +138,7 @@ proc char::arc_deck {job} {
     variable ramp_start
     variable past_level
     variable max_step
+    variable switch_settle_level
 
     set vdd [dict get $job corner vdd]
     set pin [dict get $job pin]
@@ -107,11 +161,8 @@ proc char::arc_deck {job} {
     }
 
     # Stop once the ramp is over and the output is past its last threshold
-    if {$settle} {
-        set level [expr {$rising_out ? $settle_level + $past_level : 1 - $settle_level - $past_level}]
-    } else {
-        set level [expr {$rising_out ? $slew_high + $past_level : $slew_low - $past_level}]
-    }
+    set threshold [last_threshold $job $rising_out]
+    set level [expr {$rising_out ? $threshold + $past_level : $threshold - $past_level}]
     set compare [expr {$rising_out ? ">" : "<"}]
 
     set title "[dict get $job cell] $pin [dict get $job edge] to $output [dict get $job output_edge]"
@@ -119,9 +170,20 @@ proc char::arc_deck {job} {
     lappend lines "" "* Grid point" ".param slew=[num [lindex [dict get $job slews] 0]] load=[num [lindex [dict get $job loads] 0]] t0=[num $ramp_start]"
     lappend lines {*}[deck_cell $job $inputs]
     lappend lines "CLOAD $output 0 {load}"
-    lappend lines "" "* Done flag for the stop condition"
-    lappend lines "BDONE char_done 0 V = (time > {t0+slew/[num $span]}) * (v($output) $compare [num [expr {$level * $vdd}]])"
+    # Wait for a switch's output supply too, so that the energy takes in all of its swing
+    set waits [list "(time > {t0+slew/[num $span]})" "(v($output) $compare [num [expr {$level * $vdd}]])"]
     set saved [list "v($pin)" "v($output)" "v(char_done)" "i(VIN_$pin)"]
+    dict for {supply supply_edge} [supply_edges $job] {
+        set share [expr {$switch_settle_level + $past_level}]
+        if {$supply_edge eq "rise"} {
+            lappend waits "(v($supply) > [num [expr {$share * $vdd}]])"
+        } else {
+            lappend waits "(v($supply) < [num [expr {(1 - $share) * $vdd}]])"
+        }
+        lappend saved "v($supply)"
+    }
+    lappend lines "" "* Done flag for the stop condition"
+    lappend lines "BDONE char_done 0 V = [join $waits { * }]"
     foreach supply [powered $job] {
         lappend saved "i(V_$supply)"
     }
@@ -163,6 +225,10 @@ proc char::arc_deck {job} {
         append fields " q_$supply=\$&q_$supply"
     }
     append fields " y0=\$&y0 y1=\$&y1"
+    foreach supply [dict keys [supply_edges $job]] {
+        lappend lines "    let v_$supply = v($supply)\[length(time)-1\]"
+        append fields " v_$supply=\$&v_$supply"
+    }
     lappend lines "    echo \"POINT $fields\""
     lappend lines "    delete all" "    destroy all"
     lappend lines "  end" "end" "echo \"DONE\"" ".endc" ".end" ""

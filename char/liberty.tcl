@@ -93,12 +93,19 @@ proc char::liberty::header {lib} {
 proc char::liberty::pg_pins {lines cell lib} {
     upvar $lines out
     set types [dict get $lib pg_types]
+    if {[dict exists $cell pg_types]} {
+        set types [dict merge $types [dict get $cell pg_types]]
+    }
     foreach supply [lsort [dict get $cell pg_pins]] {
         set type [dict get $types $supply]
         lappend out "        pg_pin (\"$supply\") \{"
         lappend out "            pg_type : \"$type\";"
         lappend out "            voltage_name : \"$supply\";"
-        if {$type in {nwell pwell}} {
+        if {[dict exists $cell switch] && [dict get $cell switch pin] eq $supply} {
+            lappend out "            direction : output;"
+            lappend out "            switch_function : \"[dict get $cell switch function]\";"
+            lappend out "            pg_function : \"[dict get $cell switch source]\";"
+        } elseif {$type in {nwell pwell}} {
             lappend out "            physical_connection : \"device_layer\";"
         } elseif {$type eq "primary_power" && "VPB" in [dict get $cell pg_pins]} {
             lappend out "            related_bias_pin : \"VPB\";"
@@ -115,6 +122,9 @@ proc char::liberty::cell {lines cell lib} {
     set name [dict get $cell name]
     lappend out "" "    cell (\"$name\") \{"
     lappend out "        area : [num [dict get $cell area]];"
+    if {[dict exists $cell switch]} {
+        lappend out "        switch_cell_type : coarse_grain;"
+    }
     if {[dict get $cell dont_use]} {
         lappend out "        dont_use : true;"
         lappend out "        dont_touch : true;"
@@ -139,6 +149,9 @@ proc char::liberty::cell {lines cell lib} {
     dict for {pin data} [dict get $cell inputs] {
         lappend out "        pin (\"$pin\") \{"
         lappend out "            direction : input;"
+        if {[dict exists $cell switch] && $pin in [dict get $cell switch pins]} {
+            lappend out "            switch_pin : true;"
+        }
         lappend out "            related_power_pin : \"$power\";"
         lappend out "            related_ground_pin : \"$ground\";"
         lappend out "            capacitance : [num [dict get $data capacitance]];"

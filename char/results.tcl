@@ -84,10 +84,11 @@ proc char::parse_leakage {records job} {
     foreach state [dict get $job states] {
         lappend expected [label [dict get $job inputs] $state]
     }
+    set levels [lmap supply [open_supplies $job] {string cat v_ $supply}]
     set result {}
     foreach pair $records {
         lassign $pair number record
-        expect_keys $record [concat state $supplies] $number
+        expect_keys $record [concat state $supplies $levels] $number
         set label [dict get $record state]
         if {$label ni $expected} {
             fail "line $number: state '$label' was not asked for"
@@ -96,6 +97,7 @@ proc char::parse_leakage {records job} {
             fail "line $number: state '$label' is given twice"
         }
         set vdd [dict get $job corner vdd]
+        check_switch_level $job $record $number
         set power 0.0
         foreach supply $supplies {
             set power [expr {$power - $vdd * [dict get $record $supply]}]
@@ -110,15 +112,43 @@ proc char::parse_leakage {records job} {
     return $result
 }
 
+# Hold a switch's output supply near ground where it is off and near the supply where it is on
+proc char::check_switch_level {job record number} {
+    variable switch_off_level
+    variable switch_on_level
+    if {![dict exists $job off]} {
+        return
+    }
+    set pins [dict get $job inputs]
+    set label [dict get $record state]
+    set state {}
+    foreach pin $pins value [split $label ""] {
+        dict set state $pin $value
+    }
+    set off [evaluate [dict get $job off] $pins $state]
+    set vdd [dict get $job corner vdd]
+    foreach supply [open_supplies $job] {
+        set share [expr {[dict get $record v_$supply] / $vdd}]
+        if {$off && $share > $switch_off_level} {
+            fail [format "line %d: %s is at %.4g of the supply in state %s, where the switch is off, above %.4g" \
+                $number $supply $share $label $switch_off_level]
+        }
+        if {!$off && $share < $switch_on_level} {
+            fail [format "line %d: %s is at %.4g of the supply in state %s, where the switch is on, below %.4g" \
+                $number $supply $share $label $switch_on_level]
+        }
+    }
+}
+
 # Check and gather the transient points of an arc or settle job
 proc char::parse_points {records job} {
-    variable slew_low
-    variable slew_high
-    variable settle_level
     variable past_level
+    variable switch_settle_level
     set settle [expr {[dict get $job type] eq "settle"}]
     set supplies [powered $job]
-    set keys [list slew load tend tin tout t20 t80 q_in {*}[lmap s $supplies {string cat q_ $s}] y0 y1]
+    set switched [supply_edges $job]
+    set keys [list slew load tend tin tout t20 t80 q_in {*}[lmap s $supplies {string cat q_ $s}] y0 y1 \
+        {*}[lmap s [dict keys $switched] {string cat v_ $s}]]
     if {$settle} {
         lappend keys t90
     }
@@ -155,14 +185,22 @@ proc char::parse_points {records job} {
 
         # Check that the transient ran past its last threshold; the deck stops it
         # at twice this margin, and ngspice prints six digits
-        if {$rising} {
-            set stop [expr {($settle ? $settle_level : $slew_high) + $past_level / 2.0}]
-        } else {
-            set stop [expr {($settle ? 1 - $settle_level : $slew_low) - $past_level / 2.0}]
-        }
+        set threshold [last_threshold $job $rising]
+        set stop [expr {$rising ? $threshold + $past_level / 2.0 : $threshold - $past_level / 2.0}]
         set y1 [expr {[dict get $record y1] / $vdd}]
         if {($rising && $y1 < $stop) || (!$rising && $y1 > $stop)} {
             fail "line $number: the output ends at [format %.4f $y1] of the supply, short of [format %.4f $stop], at $where (the transient reached its limit)"
+        }
+
+        # Check that a switch's output supply got within its settling level too
+        dict for {supply supply_edge} $switched {
+            set share [expr {[dict get $record v_$supply] / $vdd}]
+            set up [expr {$supply_edge eq "rise"}]
+            set bound [expr {$up ? $switch_settle_level + $past_level / 2.0 : 1 - $switch_settle_level - $past_level / 2.0}]
+            if {($up && $share < $bound) || (!$up && $share > $bound)} {
+                fail [format "line %d: %s ends at %.4f of the supply, short of %.4f, at %s (the transient reached its limit)" \
+                    $number $supply $share $bound $where]
+            }
         }
 
         # Derive the figures

@@ -9,6 +9,12 @@ namespace eval char {
     variable slew_high   0.8
     variable settle_level 0.9
 
+    # Levels of a switch's output supply at DC, off and on, and the share of the
+    # swing it must make before a transient ends, in shares of the supply
+    variable switch_off_level 0.1
+    variable switch_on_level 0.9
+    variable switch_settle_level 0.96
+
     # Ramp start, and how far past the 80% point a transient runs
     variable ramp_start  0.1e-9
     variable past_level  0.02

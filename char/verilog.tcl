@@ -163,7 +163,7 @@ proc char::verilog::reference {table where} {
 proc char::verilog::describe {library cell} {
     set name [char::libread::name $cell]
     set result [dict create name $name inputs {} outputs {} supplies [lsort [char::libread::pg_pins $cell]] \
-        functions {} powers {} paths {} point {} primaries {} \
+        functions {} powers {} paths {} point {} primaries {} switches {} \
         always_on [expr {[char::libread::attribute $cell always_on false] eq "true"}]]
     foreach pg_pin [char::libread::children $cell pg_pin] {
         if {[char::libread::attribute $pg_pin pg_type ""] in {primary_power backup_power}} {
@@ -189,6 +189,9 @@ proc char::verilog::describe {library cell} {
             }
         }
     }
+
+    # Read the supplies that a power switch drives
+    read_switches result $cell
 
     # Read each output's function, supplies and arcs
     set points {}
@@ -258,6 +261,49 @@ proc char::verilog::describe {library cell} {
     return $result
 }
 
+# Read a coarse-grain switch's output supplies: the pin that turns each off and the supply it passes
+proc char::verilog::read_switches {resultName cell} {
+    upvar $resultName result
+    set name [dict get $result name]
+    set type [char::libread::attribute $cell switch_cell_type ""]
+    if {$type ni {"" coarse_grain}} {
+        fail "[char::libread::where $cell]: $name has switch_cell_type $type; the generator models coarse_grain switches"
+    }
+    set grounds {}
+    foreach pg_pin [char::libread::children $cell pg_pin] {
+        if {[char::libread::attribute $pg_pin pg_type ""] eq "primary_ground"} {
+            lappend grounds [char::libread::name $pg_pin]
+        }
+    }
+    foreach pg_pin [char::libread::children $cell pg_pin] {
+        set supply [char::libread::name $pg_pin]
+        set where "[char::libread::where $pg_pin]: $name/$supply"
+        set given [lmap key {switch_function pg_function} {char::libread::has $pg_pin $key}]
+        if {$given eq {0 0}} {
+            continue
+        }
+        if {$type eq ""} {
+            fail "$where has a switch_function or pg_function, but the cell has no switch_cell_type"
+        }
+        if {$given ne {1 1} || [char::libread::attribute $pg_pin direction ""] ne "output"} {
+            fail "$where needs direction output, switch_function and pg_function together"
+        }
+        set source [char::libread::attribute $pg_pin pg_function]
+        if {$source ni [dict get $result supplies] || $source eq $supply} {
+            fail "$where has pg_function '$source', which is not another pg_pin of the cell"
+        }
+        if {[llength $grounds] != 1} {
+            fail "$where: the cell has [llength $grounds] primary_ground pg_pins, not one to pull $supply to"
+        }
+        set function [char::libread::attribute $pg_pin switch_function]
+        set off [expression $function [dict get $result inputs] "$where switch_function '$function'"]
+        dict set result switches $supply [dict create off $off source $source ground [lindex $grounds 0] function $function]
+    }
+    if {$type ne "" && ![dict size [dict get $result switches]]} {
+        fail "[char::libread::where $cell]: $name is a coarse_grain switch with no pg_pin that has a switch_function"
+    }
+}
+
 # Write the port list
 proc char::verilog::ports {cell} {
     set signals {}
@@ -277,7 +323,9 @@ proc char::verilog::ports {cell} {
         if {[llength $signals]} {
             lappend lines "    ,"
         }
-        lappend lines [join [lmap supply $supplies {string cat "    inout  wire " $supply}] ",\n"]
+        lappend lines [join [lmap supply $supplies {
+            string cat [expr {[dict exists $cell switches $supply] ? "    output wire " : "    inout  wire "}] $supply
+        }] ",\n"]
         lappend lines "`endif"
     }
     lappend lines ");"
@@ -324,6 +372,14 @@ proc char::verilog::model {cell library source} {
                 lappend lines "    // Drive X unless $power is 1 and $ground is 0"
             }
             lappend lines "    assign $output = ($power === 1'b1 && $ground === 1'b0) ? [dict get $cell functions $output] : 1'bx;"
+        }
+        dict for {supply switch} [dict get $cell switches] {
+            set source [dict get $switch source]
+            set ground [dict get $switch ground]
+            set off [dict get $switch off]
+            lappend lines "    // Pass $source to $supply while [dict get $switch function] is 0, pull it to 0 while 1, else drive X"
+            lappend lines "    assign $supply = ($source !== 1'b1 || $ground !== 1'b0) ? 1'bx" \
+                "        : ($off === 1'b1) ? 1'b0 : ($off === 1'b0) ? $source : 1'bx;"
         }
         lappend lines "`else"
         foreach output $outputs {

@@ -67,7 +67,10 @@ A setup is a Tcl file of ``set`` commands, read in a safe interpreter.
      - For each cell: ``about``, and for a logic cell its ``domain``,
        ``grid`` (one name, or one for each corner), ``functions`` (output and
        Liberty function) and, for a slow-settling cell, ``settle`` (the
-       longest its 90% run may last, in ns)
+       longest its 90% run may last, in ns). A power switch also has
+       ``kind switch``, ``drives`` (the supply it feeds), ``off`` (the
+       function under which it is off) and ``figures`` (its bench figures
+       for the datasheet)
 
 ``char/uvhold.tcl`` is the library's setup and ``char/kit_reference.tcl`` the
 kit reference run's.
@@ -133,6 +136,29 @@ For ``uvhold_sc__lector_inv_1`` the settling time is 2.508 us at tt and 20 fF
 and its step is 2600 ns, from the ``make lib`` run of the commit that adds
 this document. The largest rising transition is 497 ns (tt, 0.01 ns slew,
 20 fF) against the index top of 800 ns.
+
+Power switches
+--------------
+
+A switch cell drives one supply from another, so no source holds the supply it
+drives during its runs: VPWR of ``uvhold_sc__header_34`` is left on the
+cell's own node, as signoff leaves it with ``bias = {VPWR = "open"}``. Its
+leakage in each SLEEP state is the VDDC current of the switch alone, and each
+leakage run checks that VPWR sits within 10% of VGND while the switch is off
+and within 10% of VDDC while it is on. Each arc's transient runs until both
+SLEEP_ACK and VPWR are within 2% of their rails, because stopping at 80% lost
+a quarter of the energy of charging the finger gates and the cell's own VPWR
+node. The Liberty cell uses the switch form: ``switch_cell_type :
+coarse_grain``, VDDC as ``primary_power``, VPWR as an ``internal_power`` pin
+with ``switch_function`` and ``pg_function``, SLEEP as a ``switch_pin``, and
+``dont_use`` and ``dont_touch``. The header's grid reaches a 6 ns input slew,
+because its SLEEP_ACK, the finger gate net, feeds the next header's SLEEP.
+
+The datasheet of a switch adds its switching sequence and a table of bench
+figures from ``cells/NAME/figures.toml``, which ``study/header/figures.sh``
+writes (``doc/header.rst``). Each figure there names its corner, unit and the
+run that made it, and the generator stops on a missing, unknown or repeated
+figure or corner.
 
 Set beside the kit
 ------------------

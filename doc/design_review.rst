@@ -540,3 +540,85 @@ review round.
        pull-down, which is far faster than the rise.
      - The sweep of ``doc/lector.rst`` (this step); the characteriser's fall
        tables (issue 3).
+
+Seventh round (issue 7)
+-----------------------
+
+A fresh reviewer worked the plan as changed for the header issue (the header's
+two halves, the planned floorplan and the stand-in's rail ladder), with
+OpenROAD 26Q2 runs of the planned floorplan and ngspice sketches of the rails.
+The fixes below are in the plan and in the header as drawn. They have not been
+through a further round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 46
+     - With only ``uvhold_site`` rows pdngen stops on PDN-0240. With
+       ``uvhold_site_2x`` rows added, the double rows start at the core edge
+       and have VGND on both edges, so a header drawn with VPWR on its edges
+       shorts VPWR to VGND in all 16 instances, and its n-wells land on the
+       rows' p-wells.
+     - high
+     - The header is drawn as the kit's double-height cells are, with VGND on
+       both edges, VPWR in the middle and one n-well. The floorplan adds
+       ``uvhold_site_2x`` rows, and the count is two straps times eight
+       double rows, 16 headers.
+     - ``make pdn-smoke`` (pdngen on the planned floorplan, this step) and
+       the block flow's header count (build step 7).
+   * - 47
+     - Limiting the straps to VDDC and VGND stops pdngen with PDN-0179, and
+       its default grid straps VPWR on met4, so VPWR is one net and not the
+       islands that the plan and its stand-in described.
+     - high
+     - The plan states that pdngen straps VPWR on met4. The stand-in's
+       single rail fed by its own two headers is kept as a pessimistic case
+       and said to be one.
+     - ``make pdn-smoke`` (this step); the grid check of the block flow
+       (build step 7).
+   * - 48
+     - With the VDDC lines drawn before pdngen and met1 connected to met4
+       only, pdngen prints PDN-0213 and draws no VDDC straps, while the
+       headers stay where the straps were, so the flow goes on with the
+       headers unfed.
+     - high
+     - ``add_pdn_connect -layers {met2 met4}`` drops the VDDC vias onto the
+       lines, and the flow stops on PDN-0213.
+     - The block flow and its VDDC via check over each header (build
+       step 7).
+   * - 49
+     - A header with VPWR in two pieces and one discharge nfet leaves the
+       other piece undischarged. Eight kit dfrtp_1 on two off half-headers
+       settle at 0.97 of VDDC at tt and 0.92 at ss, so vpwr_asleep fails.
+     - high
+     - VPWR is one piece in the middle of the header (finding 46), so the
+       one discharge device holds all of it.
+     - Header bench ``discharge_us`` (this step) and the retention bench's
+       vpwr_asleep (build step 4).
+   * - 50
+     - The ladder put the two rails of an island in parallel while each was
+       fed only by its own half of the fingers. On one rail with half the
+       fingers the same write droops 73.6 mV where the ladder gave 39.5 mV.
+     - medium
+     - The header feeds one rail with all its fingers, and the stand-in
+       ladder is one 0.48 um rail fed by two whole headers.
+     - Header bench at both corners (this step).
+   * - 51
+     - A header whose Liberty gives SLEEP_ACK the function SLEEP and no
+       ``dont_use`` is listed by OpenROAD as a buffer and chosen for hold
+       repair. A header placed on a signal net would short a live VPWR to
+       VGND through its discharge device whenever that signal is high.
+     - medium
+     - The header's Liberty uses the switch form (VDDC ``primary_power``,
+       VPWR ``internal_power`` with ``switch_function`` and
+       ``pg_function``) and is ``dont_use`` and ``dont_touch``, and the
+       block flow sets ``set_dont_use`` on it.
+     - The pg_pin read-back test on the header's Liberty (this step); a
+       block-flow check that every header is a pdngen instance (build
+       step 7).

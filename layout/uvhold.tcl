@@ -5,6 +5,8 @@ source [file join [file dirname [info script]] .. tech template.tcl]
 namespace eval uv {
     variable cell  ""
     variable width 0.0
+    variable height 0.0
+    variable site ""
     variable hints {}
     variable ports {}
     variable units_per_um 0
@@ -43,15 +45,21 @@ proc uv::port {name layer x1 y1 x2 y2 use direction} {
     lappend ports [list $name $layer $x1 $y1 $x2 $y2 $use $direction]
 }
 
-# Label the recorded ports, numbered in alphabetical order as the schematic lists them
+# Label the recorded ports, numbered in alphabetical order as the schematic
+# lists them. A port drawn in several pieces keeps one number, so that Magic
+# writes it as one LEF pin.
 proc uv::label_ports {} {
     variable ports
     set index 0
+    set numbers [dict create]
     foreach entry [lsort -index 0 $ports] {
         lassign $entry name layer x1 y1 x2 y2 use direction
+        if {![dict exists $numbers $name]} {
+            dict set numbers $name [incr index]
+        }
         uv::box $x1 $y1 $x2 $y2
         magic::label $name c $layer
-        magic::port make [incr index]
+        magic::port make [dict get $numbers $name]
         magic::port use $use
         magic::port class $direction
     }
@@ -66,15 +74,19 @@ proc uv::pin {name column row direction} {
         [expr {$x + $half}] [expr {$y + $half}] signal $direction
 }
 
-# Start a cell of SITES sites and draw its template frame
-proc uv::start {name sites {implants row}} {
+# Open cell NAME of SITES sites on a site of HEIGHT, named SITE_NAME
+proc uv::open {name sites row_height site_name} {
     variable cell
     variable width
     variable hints
     variable ports
     variable units_per_um
+    variable height
+    variable site
     set cell $name
     set width [template::cell_width $sites]
+    set height $row_height
+    set site $site_name
     set hints {}
     set ports {}
 
@@ -83,6 +95,11 @@ proc uv::start {name sites {implants row}} {
     magic::load $name -force
     magic::box 0um 0um 1um 1um
     set units_per_um [lindex [magic::box values] 2]
+}
+
+# Start a cell of SITES sites and draw its template frame
+proc uv::start {name sites {implants row}} {
+    uv::open $name $sites $template::site_height $template::site_name
     uv::frame $implants
 }
 
@@ -131,6 +148,88 @@ proc uv::frame {implants} {
 
     # Add the high-threshold band
     uv::hint HVTP 0 $template::hvtp_y $width $height
+}
+
+# Start a cell of SITES sites on the double site: an R0 row under a flipped
+# one, so VGND lies on both long edges and VPWR in the middle
+proc uv::start_double {name sites} {
+    uv::open $name $sites $template::site2_height $template::site2_name
+    uv::frame_double
+}
+
+# Return the y in a double cell of a feature at height Y of a single row, in
+# the bottom row or in the flipped top row
+proc uv::half_y {half y} {
+    if {$half eq "bottom"} {
+        return $y
+    }
+    return [expr {$template::site2_height - $y}]
+}
+
+# Draw the rails, both VDDC tracks, the wells and implants of a double cell
+proc uv::frame_double {} {
+    variable width
+    set row $template::site_height
+    set top $template::site2_height
+    set rail [expr {$template::rail_width / 2.0}]
+    set li [expr {$template::rail_li_width / 2.0}]
+    set mcon [expr {$template::mcon_size / 2.0}]
+
+    # Paint the rails on met1 and li1
+    foreach y [list 0.0 $row $top] {
+        uv::paint metal1 0 [expr {$y - $rail}] $width [expr {$y + $rail}]
+        uv::paint locali 0 [expr {$y - $li}] $width [expr {$y + $li}]
+        for {set x $template::vtrack_first} {$x < $width} {set x [expr {$x + $template::mcon_pitch}]} {
+            uv::paint viali [expr {$x - $mcon}] [expr {$y - $mcon}] [expr {$x + $mcon}] [expr {$y + $mcon}]
+        }
+    }
+
+    # Paint the VDDC tracks on met2
+    set half [expr {$template::vddc_width / 2.0}]
+    foreach side {bottom top} {
+        set y [uv::half_y $side $template::vddc_y]
+        uv::paint metal2 0 [expr {$y - $half}] $width [expr {$y + $half}]
+    }
+
+    # Paint one n-well over the middle and the p-wells along the edges
+    set over $template::nwell_overhang
+    set low [uv::half_y bottom $template::nwell_y]
+    set high [uv::half_y top $template::nwell_y]
+    uv::paint nwell [expr {-$over}] $low [expr {$width + $over}] $high
+    uv::paint pwell 0 0 $width $low
+    uv::paint pwell 0 $high $width $top
+
+    # Add the implant and high-threshold hints
+    set over $template::implant_overhang
+    set middle_low [uv::half_y bottom $template::implant_y]
+    set middle_high [uv::half_y top $template::implant_y]
+    uv::hint NSDM 0 [expr {-$over}] $width $middle_low
+    uv::hint PSDM 0 $middle_low $width $middle_high
+    uv::hint NSDM 0 $middle_high $width [expr {$top + $over}]
+    uv::hint HVTP 0 [uv::half_y bottom $template::hvtp_y] $width [uv::half_y top $template::hvtp_y]
+}
+
+# Label the supply ports of a double cell
+proc uv::supply_ports_double {} {
+    variable width
+    set row $template::site_height
+    set top $template::site2_height
+    set rail [expr {$template::rail_width / 2.0}]
+    set half [expr {$template::vddc_width / 2.0}]
+    uv::port VPWR metal1 0 [expr {$row - $rail}] $width [expr {$row + $rail}] power inout
+    foreach y [list 0.0 $top] {
+        uv::port VGND metal1 0 [expr {$y - $rail}] $width [expr {$y + $rail}] ground inout
+    }
+    foreach side {bottom top} {
+        set y [uv::half_y $side $template::vddc_y]
+        uv::port VDDC metal2 0 [expr {$y - $half}] $width [expr {$y + $half}] power inout
+    }
+
+    # Keep the well labels clear of the rail labels, since Magic sets a port's
+    # use and class only where one label lies under the box
+    uv::port VPB nwell 0.0 [expr {$row - 1.68}] 0.17 [expr {$row - 1.51}] power inout
+    uv::port VNB pwell 0.0 0.30 0.17 0.47 ground inout
+    uv::port VNB pwell 0.0 [expr {$top - 0.47}] 0.17 [expr {$top - 0.30}] ground inout
 }
 
 # Label the supply ports of the frame
@@ -191,19 +290,28 @@ proc uv::via1 {x y} {
     uv::paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Paint a via1 centred at X Y, its pads long in y, for a column of 0.43 um pitch
+proc uv::via1_tall {x y} {
+    uv::paint metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    uv::paint metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    uv::paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
 # Write the mag, GDS and LEF views of the cell into DIRECTORY
 proc uv::finish {directory} {
     variable cell
     variable width
+    variable height
+    variable site
     variable hints
 
     uv::label_ports
 
     # Set the abutment box and LEF properties
-    uv::box 0 0 $width $template::site_height
+    uv::box 0 0 $width $height
     magic::property FIXED_BBOX [magic::box values]
     magic::property LEFclass CORE
-    magic::property LEFsite $template::site_name
+    magic::property LEFsite $site
     magic::property LEFsymmetry "X Y"
     dict for {layer values} $hints {
         magic::property MASKHINTS_$layer [join $values " "]

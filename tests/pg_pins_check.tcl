@@ -9,8 +9,11 @@ namespace eval pg_pins {
     variable directions {I input O output B bidirect}
     variable domains {VPWR VDDC}
     variable ground VGND
+    variable switch_pg_types {VPWR internal_power VDDC primary_power}
+    variable switch_source VDDC
     variable related_note "OpenSTA stores related_power_pin and related_ground_pin but reports them\
-through no command, property or write_liberty output, so the check reads them from the Liberty text"
+through no command, property or write_liberty output, and it writes no switch_cell_type or pg_function,\
+so the check reads those from the Liberty text"
 }
 
 # Map each cell folder to its schematic netlist
@@ -23,8 +26,10 @@ proc pg_pins::schematics {cells_dir} {
     return $result
 }
 
-# Read the ports, directions and domain of one schematic
-proc pg_pins::read_schematic {path cell} {
+# Read the ports, directions and domain of one schematic; a switch's PMOS tie to its source and output
+proc pg_pins::read_schematic {path cell {switch 0}} {
+    variable switch_pg_types
+    variable switch_source
     variable pg_types
     variable directions
     variable domains
@@ -162,7 +167,14 @@ proc pg_pins::read_schematic {path cell} {
             }
         }
     }
-    if {$devices eq ""} {
+    if {$switch} {
+        foreach supply $domains {
+            if {![dict exists $ties $supply]} {
+                error "$path: the cell is a switch, but no PMOS drain or source ties to $supply"
+            }
+        }
+        set domain $switch_source
+    } elseif {$devices eq ""} {
         if {[dict size $signals] > 0} {
             error "$path: signal ports [dict keys $signals] but no devices"
         }
@@ -206,6 +218,27 @@ proc pg_pins::read_liberty_text {path} {
                 dict set cells $name $pin $attributes
             }
         }
+    }
+    return $cells
+}
+
+# Read each cell's switch_cell_type and its pg_pins' switch attributes from the Liberty text
+proc pg_pins::read_switches {path} {
+    set library [char::libread::load $path]
+    set cells {}
+    foreach cell [char::libread::children $library cell] {
+        set pg_pins {}
+        foreach pg_pin [char::libread::children $cell pg_pin] {
+            set attributes {}
+            foreach key {direction switch_function pg_function} {
+                if {[char::libread::has $pg_pin $key]} {
+                    dict set attributes $key [char::libread::attribute $pg_pin $key]
+                }
+            }
+            dict set pg_pins [char::libread::name $pg_pin] $attributes
+        }
+        dict set cells [char::libread::name $cell] \
+            [dict create type [char::libread::attribute $cell switch_cell_type ""] pg_pins $pg_pins]
     }
     return $cells
 }
@@ -269,9 +302,39 @@ proc pg_pins::probe {liberty} {
     return $report
 }
 
+# Check a switch's output pg_pin: output direction, a switch_function of its input pins, and its source
+proc pg_pins::switch_faults {cell pg_pins pins} {
+    variable switch_pg_types
+    variable switch_source
+    set faults {}
+    dict for {supply type} $switch_pg_types {
+        if {$type ne "internal_power"} continue
+        set attributes [expr {[dict exists $pg_pins $supply] ? [dict get $pg_pins $supply] : {}}]
+        foreach {key expected} [list direction output pg_function $switch_source] {
+            if {![dict exists $attributes $key]} {
+                lappend faults "$cell: pg_pin $supply has no $key"
+            } elseif {[dict get $attributes $key] ne $expected} {
+                lappend faults "$cell: pg_pin $supply has $key [dict get $attributes $key], expected $expected"
+            }
+        }
+        if {![dict exists $attributes switch_function]} {
+            lappend faults "$cell: pg_pin $supply has no switch_function"
+            continue
+        }
+        foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $attributes switch_function]] {
+            if {![dict exists $pins $name] || [dict get $pins $name] ne "input"} {
+                lappend faults "$cell: pg_pin $supply has switch_function '[dict get $attributes switch_function]', and $name is not an input pin"
+            }
+        }
+    }
+    return $faults
+}
+
 # Compare one Liberty file with the schematics
 proc pg_pins::check {liberty schematics} {
     variable pg_types
+    variable switch_pg_types
+    variable switch_source
     variable ground
     set rows {}
     if {![file isfile $liberty]} {
@@ -286,6 +349,9 @@ proc pg_pins::check {liberty schematics} {
     }
     if {[catch {read_liberty_text $liberty} text]} {
         return [dict create failures [list "Liberty text of $liberty could not be read: $text"] rows {}]
+    }
+    if {[catch {read_switches $liberty} switches]} {
+        return [dict create failures [list "Liberty text of $liberty could not be read: $switches"] rows {}]
     }
     set cells [dict get $report cells]
     lappend rows "OpenSTA [dict get $report version] read library [dict get $report library]"
@@ -315,7 +381,13 @@ proc pg_pins::check {liberty schematics} {
     # Compare each cell with its schematic
     foreach cell [lsort [dict keys $cells]] {
         if {![dict exists $schematics $cell]} continue
-        if {[catch {read_schematic [dict get $schematics $cell] $cell} schematic]} {
+        set type [expr {[dict exists $switches $cell] ? [dict get $switches $cell type] : ""}]
+        if {$type ni {"" coarse_grain}} {
+            lappend failures "$cell: switch_cell_type is '$type'; the check knows coarse_grain headers"
+            continue
+        }
+        set switch [expr {$type eq "coarse_grain"}]
+        if {[catch {read_schematic [dict get $schematics $cell] $cell $switch} schematic]} {
             lappend failures "$cell schematic: $schematic"
             continue
         }
@@ -325,16 +397,21 @@ proc pg_pins::check {liberty schematics} {
         set summary [lmap pin [lsort [dict keys $pg_pins]] {string cat $pin " " [dict get $pg_pins $pin type]}]
         lappend rows "$cell pg_pins in OpenSTA: [join $summary {, }]"
 
-        # Compare the supply ports with the pg_pins
+        # Compare the supply ports with the pg_pins; a switch feeds its output from its source
+        set expected [expr {$switch ? [dict merge $pg_types $switch_pg_types] : $pg_types}]
         foreach supply [dict get $schematic supplies] {
             if {![dict exists $pg_pins $supply]} {
                 lappend failures "$cell: supply port $supply of the schematic is not a pg_pin"
                 continue
             }
             set type [dict get $pg_pins $supply type]
-            if {$type ne [dict get $pg_types $supply]} {
-                lappend failures "$cell: pg_pin $supply has pg_type '$type', expected [dict get $pg_types $supply]"
+            if {$type ne [dict get $expected $supply]} {
+                lappend failures "$cell: pg_pin $supply has pg_type '$type', expected [dict get $expected $supply]"
             }
+        }
+        if {$switch} {
+            lappend failures {*}[switch_faults $cell [dict get $switches $cell pg_pins] $pins]
+            lappend rows "$cell is a coarse_grain switch from $switch_source"
         }
         foreach pin [lsort [dict keys $pg_pins]] {
             if {$pin ni [dict get $schematic supplies]} {
@@ -378,6 +455,8 @@ proc pg_pins::check {liberty schematics} {
                 if {$value ne $expected} {
                     if {$key eq "related_ground_pin"} {
                         set reason "expected $ground"
+                    } elseif {$switch} {
+                        set reason "the switch's signal pins relate to its source $domain"
                     } elseif {$domain eq ""} {
                         set reason "the schematic has no devices"
                     } else {

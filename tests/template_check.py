@@ -23,7 +23,7 @@ LAYERS = {
 }
 
 LENGTHS = [
-    "site_width", "site_height", "rail_width", "rail_li_width",
+    "site_width", "site_height", "site2_height", "rail_width", "rail_li_width",
     "vddc_y", "vddc_width", "nwell_y", "nwell_overhang",
     "implant_y", "implant_overhang", "hvtp_y", "tap_ptap_top",
 ]
@@ -61,7 +61,7 @@ def read_template(path):
         name, sep, value = line.partition("=")
         if sep:
             values[name.strip()] = value.strip()
-    missing = [name for name in LENGTHS + ["site_name"] if name not in values]
+    missing = [name for name in LENGTHS + ["site_name", "site2_name"] if name not in values]
     if missing:
         raise InputError(f"template {path} does not define {', '.join(missing)}")
     for name in LENGTHS:
@@ -186,6 +186,21 @@ class Cell:
         self.report(check, False, f"measured {self.shapes(region)}, expected {self.shapes(expected)} "
                                   f"({'; '.join(notes)})")
 
+    def covered(self, check, region, layer):
+        """Pass if LAYER covers all of REGION."""
+        missing = region - layer
+        if missing.is_empty():
+            self.report(check, True, f"{self.shapes(region)} covered")
+        else:
+            self.report(check, False, f"missing {self.span(missing.bbox())} um, expected {self.shapes(region)} covered")
+
+    def exact_boxes(self, check, boxes):
+        """Pass if the layer named CHECK is exactly BOXES."""
+        expected = db.Region()
+        for box in boxes:
+            expected.insert(box)
+        self.exact(check, self.layers[check], expected)
+
     def band(self, y, half):
         return db.Box(0, y - half, self.width, y + half)
 
@@ -198,6 +213,12 @@ class Cell:
                           "vddc track", "nwell", "nsdm", "psdm", "hvtp"]:
                 self.report(check, False, "not measured without a cell boundary")
             return all(self.results)
+        if self.double:
+            self.check_rails_double()
+            self.check_vddc_double()
+            self.check_nwell_double()
+            self.check_implants_double()
+            return all(self.results)
         self.check_rails()
         self.check_vddc()
         self.check_nwell()
@@ -209,6 +230,7 @@ class Cell:
         boundary = self.layers["boundary"]
         site_width = units["site_width"]
         self.width = None
+        self.double = False
 
         # Check the boundary is one rectangle from the origin
         if boundary.is_empty():
@@ -222,14 +244,18 @@ class Cell:
             self.width = box.width()
             height = box.height()
 
+        # Take a cell two rows high as one on the double site
+        self.double = height == units["site2_height"]
+        row_height = units["site2_height"] if self.double else units["site_height"]
+
         # Check the height from the GDS and the LEF
-        expected = f"expected {self.um(units['site_height'])} um"
+        expected = f"expected {self.um(row_height)} um"
         if height is None:
             self.report("height gds", False, f"measured none, {expected}")
         else:
-            self.report("height gds", height == units["site_height"], f"measured {self.um(height)} um, {expected}")
+            self.report("height gds", height == row_height, f"measured {self.um(height)} um, {expected}")
         lef_height = self.lef_height / self.dbu
-        self.report("height lef", lef_height == units["site_height"], f"measured {self.lef_height} um, {expected}")
+        self.report("height lef", lef_height == row_height, f"measured {self.lef_height} um, {expected}")
 
         # Check the widths are whole sites
         expected = f"expected a multiple of {self.um(site_width)} um"
@@ -252,7 +278,7 @@ class Cell:
                                           f"expected the boundary {self.um(self.width)} by {self.um(height)} um")
 
         # Check the LEF site
-        site = self.template["site_name"]
+        site = self.template["site2_name" if self.double else "site_name"]
         self.report("lef site", self.lef_site == site, f"measured {self.lef_site or 'none'}, expected {site}")
 
     def check_rails(self):
@@ -267,12 +293,7 @@ class Cell:
 
             # Check the li1 rail covers its band
             band = db.Region(self.band(y, units["rail_li_width"] // 2))
-            missing = band - li1
-            expected = f"expected {self.shapes(band)} covered"
-            if missing.is_empty():
-                self.report(f"li1 rail {label}", True, f"{self.shapes(band)} covered")
-            else:
-                self.report(f"li1 rail {label}", False, f"missing {self.span(missing.bbox())} um, {expected}")
+            self.covered(f"li1 rail {label}", band, li1)
 
     def check_vddc(self):
         units = self.units
@@ -319,12 +340,88 @@ class Cell:
             psdm = [db.Box(0, units["implant_y"], width, height + over)]
 
         # Check each implant is exactly its islands
-        for layer, boxes in [("nsdm", nsdm), ("psdm", psdm)]:
-            expected = db.Region()
-            for box in boxes:
-                expected.insert(box)
-            self.exact(layer, self.layers[layer], expected)
-        self.exact("hvtp", self.layers["hvtp"], db.Region(db.Box(0, units["hvtp_y"], width, height)))
+        self.exact_boxes("nsdm", nsdm)
+        self.exact_boxes("psdm", psdm)
+        self.exact_boxes("hvtp", [db.Box(0, units["hvtp_y"], width, height)])
+
+
+    # Checks of a cell two rows high: an R0 row under a flipped one
+
+    def check_rails_double(self):
+        units = self.units
+        met1 = self.layers["met1"]
+        li1 = self.layers["li1"]
+        rails = [("bottom", 0), ("middle", units["site_height"]), ("top", units["site2_height"])]
+        for label, y in rails:
+            band = db.Region(self.band(y, units["rail_width"] // 2))
+
+            # Check the edge rails are exactly their bands, and the middle one, which
+            # meets no other cell, at least covers its band
+            if label == "middle":
+                self.covered("met1 rail middle", band, met1)
+            else:
+                self.exact(f"met1 rail {label}", met1.interacting(band), band)
+
+            # Check each li1 rail covers its band
+            band = db.Region(self.band(y, units["rail_li_width"] // 2))
+            self.covered(f"li1 rail {label}", band, li1)
+
+    def check_vddc_double(self):
+        units = self.units
+        half = units["vddc_width"] // 2
+        low = units["vddc_y"]
+        high = units["site2_height"] - units["vddc_y"]
+        between = db.Region(db.Box(0, low - half, self.width, high + half))
+        met2 = self.layers["met2"]
+        for label, y in [("bottom", low), ("top", high)]:
+
+            # Check the track is whole, and that what touches it stays between the tracks
+            band = db.Region(self.band(y, half))
+            missing = band - met2
+            outside = met2.interacting(band) - between
+            notes = []
+            if not missing.is_empty():
+                notes.append(f"missing {self.span(missing.bbox())}")
+            if not outside.is_empty():
+                notes.append(f"outside the tracks {self.span(outside.bbox())}")
+            if notes:
+                self.report(f"vddc track {label}", False, f"measured {self.shapes(met2.interacting(band))}, "
+                                                          f"expected {self.shapes(band)} covered ({'; '.join(notes)})")
+            else:
+                self.report(f"vddc track {label}", True, f"{self.shapes(band)} covered")
+
+    def check_nwell_double(self):
+        units = self.units
+        nwell = self.layers["nwell"]
+        over = units["nwell_overhang"]
+        low = units["nwell_y"]
+        high = units["site2_height"] - units["nwell_y"]
+        cover = db.Region(db.Box(-over, low, self.width + over, high))
+
+        # Check the well covers the middle and nothing of it lies past either edge
+        missing = cover - nwell
+        outside = nwell - db.Region(db.Box(nwell.bbox().left, low, nwell.bbox().right, high))
+        notes = []
+        if not missing.is_empty():
+            notes.append(f"missing {self.span(missing.bbox())}")
+        if not outside.is_empty():
+            notes.append(f"past the edges {self.span(outside.bbox())}")
+        expected = f"expected {self.shapes(cover)} covered and nothing outside y {self.um(low)}..{self.um(high)} um"
+        if notes:
+            self.report("nwell", False, f"measured {self.shapes(nwell)}, {expected} ({'; '.join(notes)})")
+        else:
+            self.report("nwell", True, self.shapes(nwell))
+
+    def check_implants_double(self):
+        units = self.units
+        width = self.width
+        height = units["site2_height"]
+        over = units["implant_overhang"]
+        low = units["implant_y"]
+        high = height - units["implant_y"]
+        self.exact_boxes("nsdm", [db.Box(0, -over, width, low), db.Box(0, high, width, height + over)])
+        self.exact_boxes("psdm", [db.Box(0, low, width, high)])
+        self.exact_boxes("hvtp", [db.Box(0, units["hvtp_y"], width, height - units["hvtp_y"])])
 
 
 def main():

@@ -587,6 +587,196 @@ foreach {name lines pattern} {
     expect_error pool_$name {char::pool::run [list [fake_job $name $lines]] 1} $pattern "ngspice prints [join $lines { / }]"
 }
 
+puts "power switch"
+
+set switch_base [char::slurp [file join $cases switch_setup.tcl]]
+
+# Write a switch setup variant and load it
+proc load_switch_variant {name pairs} {
+    set text $::switch_base
+    foreach {from to} $pairs {
+        set text [variant $text $from $to]
+    }
+    set path [file join $::setup_folder $name.tcl]
+    char::spill $path $text
+    return [char::load_setup $path]
+}
+
+# Check the switch keys of a setup
+set keys "kind switch drives VPWR off SLEEP domain always_on"
+expect_ok switch_setup_clean {load_switch_variant switch_clean {}} "switch_setup.tcl as written"
+foreach {name pairs pattern detail} [list \
+        kind_unknown [list "kind switch" "kind footer"] "*cell uvhold_sc__header_2 has kind 'footer'; the characteriser knows only kind switch" "kind footer" \
+        drives_missing [list "drives VPWR " ""] "*switch cell uvhold_sc__header_2 has no 'drives'" "no drives" \
+        off_missing [list "off SLEEP " ""] "*switch cell uvhold_sc__header_2 has no 'off'" "no off" \
+        drives_ground [list "drives VPWR" "drives VGND"] "*switch cell uvhold_sc__header_2 drives 'VGND', which 'supplies' does not name as a vdd supply" "drives VGND" \
+        drives_unknown [list "drives VPWR" "drives VDDX"] "*drives 'VDDX', which 'supplies' does not name as a vdd supply" "drives VDDX" \
+        drives_own_domain [list "domain always_on" "domain switched"] "*switch cell uvhold_sc__header_2 drives VPWR, the supply of its own domain switched" "switch in the switched domain" \
+        keys_on_plain [list $keys "drives VPWR off SLEEP domain always_on"] "*cell uvhold_sc__header_2 has 'drives', which only a cell of kind switch may have" "drives without kind switch"] {
+    expect_error switch_setup_$name {load_switch_variant switch_$name $pairs} $pattern $detail
+}
+
+# Describe the switch and the inverter as describe would, and list their jobs
+set switch_setup [load_switch_variant switch_jobs {}]
+set switch_options [dict create gmin 1e-18 out [file join $work switch]]
+set switch_cell [dict merge [dict get $switch_setup cells uvhold_sc__header_2] [dict create name uvhold_sc__header_2 \
+    netlist [file join $cases switch.spice] ports {SLEEP SLEEP_ACK VDDC VGND VNB VPB VPWR} inputs SLEEP outputs SLEEP_ACK \
+    pg_pins {VDDC VGND VNB VPB VPWR} area 18.768 devices 6]]
+set plain_cell [dict merge [dict get $switch_setup cells uvhold_sc__inv_1] [dict create name uvhold_sc__inv_1 \
+    netlist [file join $cases switch.spice] ports {A VDDC VGND VNB VPB VPWR Y} inputs A outputs Y \
+    pg_pins {VDDC VGND VNB VPB VPWR} area 5.6304 devices 2]]
+set switch_jobs {}
+foreach job [char::cell_jobs $switch_setup $switch_cell $corner $switch_options $root "" 1] {
+    dict set switch_jobs [file tail [dict get $job id]] $job
+}
+set plain_jobs {}
+foreach job [char::cell_jobs $switch_setup $plain_cell $corner $switch_options $root "" 1] {
+    dict set plain_jobs [file tail [dict get $job id]] $job
+}
+
+# Leave VPWR without a source in the switch's decks, and read its level at each state
+run_case switch_jobs {
+    list [expr {[dict keys $switch_jobs] eq {leakage SLEEP_ACK_SLEEP_rise SLEEP_ACK_SLEEP_fall}}] "jobs [dict keys $switch_jobs]"
+}
+foreach {name wanted unwanted} {
+    leakage {"V_VDDC VDDC 0 1.8" "let v_VPWR = v(VPWR)" "VPB=$&i_VPB v_VPWR=$&v_VPWR\""} {"V_VPWR " "i(V_VPWR)"}
+    SLEEP_ACK_SLEEP_rise {"(v(SLEEP_ACK) > 1.764) * (v(VPWR) < 0.036)" " v_VPWR=$&v_VPWR\""} {"V_VPWR " "i(V_VPWR)"}
+    SLEEP_ACK_SLEEP_fall {"(v(SLEEP_ACK) < 0.036) * (v(VPWR) > 1.764)" " v_VPWR=$&v_VPWR\""} {"V_VPWR " "i(V_VPWR)"}
+} {
+    run_case switch_deck_$name {
+        set deck [dict get $switch_jobs $name deck]
+        set missing [lmap line $wanted {expr {[string first $line $deck] >= 0 ? [continue] : $line}}]
+        set found [lmap line $unwanted {expr {[string first $line $deck] < 0 ? [continue] : $line}}]
+        list [expr {![llength $missing] && ![llength $found]}] "missing '[join $missing {', '}]', unwanted '[join $found {', '}]'"
+    }
+}
+run_case switch_deck_plain {
+    set deck [dict get $plain_jobs Y_A_fall deck]
+    list [expr {[string first "V_VPWR VPWR 0 1.8" $deck] >= 0 && [string first "* (v(Y) > 1.476)\n" $deck] >= 0
+        && [string first "v_VPWR" $deck] < 0}] "the inverter's deck keeps its VPWR source and stops at 82%"
+}
+
+# Find which way VPWR moves in each arc
+foreach {name wanted} {SLEEP_ACK_SLEEP_rise {VPWR fall} SLEEP_ACK_SLEEP_fall {VPWR rise} leakage {}} {
+    run_case switch_edges_$name {
+        set edges [char::supply_edges [dict get $switch_jobs $name]]
+        list [expr {$edges eq $wanted}] "supply edges '$edges', want '$wanted'"
+    }
+}
+
+# Hold VPWR near ground with the switch off and near the supply with it on, at DC
+set switch_leak [dict get $switch_jobs leakage]
+proc switch_leak_text {low high {extra ""}} {
+    return [log_text [list "LEAK state=0 VDDC=-1e-13 VPB=-2e-13 v_VPWR=$low$extra" "LEAK state=1 VDDC=-3e-13 VPB=-4e-13 v_VPWR=$high"]]
+}
+run_case switch_leak_clean {
+    set power [char::parse_output [switch_leak_text 1.8 1e-7] $switch_leak]
+    set expected [expr {1.8 * 7e-13}]
+    list [expr {abs([dict get $power 1] / $expected - 1) < 1e-9}] "SLEEP=1 draws [dict get $power 1] W from VDDC and VPB, expected $expected"
+}
+foreach {name low high good pattern} {
+    on_below 1.61982 1e-7 0 "*VPWR is at 0.8999 of the supply in state 0, where the switch is on, below 0.9"
+    on_above 1.62018 1e-7 1 ""
+    off_above 1.8 0.18018 0 "*VPWR is at 0.1001 of the supply in state 1, where the switch is off, above 0.1"
+    off_below 1.8 0.17982 1 ""
+} {
+    if {$good} {
+        expect_ok switch_level_$name {char::parse_output [switch_leak_text $low $high] $switch_leak} "VPWR at $low V on and $high V off"
+    } else {
+        expect_error switch_level_$name {char::parse_output [switch_leak_text $low $high] $switch_leak} "line *: $pattern" \
+            "VPWR at $low V on and $high V off"
+    }
+}
+foreach {name text pattern} [list \
+        level_missing [log_text [list "LEAK state=0 VDDC=-1e-13 VPB=-2e-13" "LEAK state=1 VDDC=-3e-13 VPB=-4e-13 v_VPWR=0"]] "line *: no v_VPWR" \
+        level_garbled [switch_leak_text 1.8O 0] "line *: v_VPWR is '1.8O', not a number*" \
+        vpwr_current [switch_leak_text 1.8 0 " VPWR=-1e-13"] "line *: unexpected field VPWR"] {
+    expect_error switch_leak_$name {char::parse_output $text $switch_leak} $pattern "leakage log with $name"
+}
+
+# Hold SLEEP_ACK and VPWR to 97% of their swing at the end of each transient
+proc switch_lines {job changes} {
+    set rising [expr {[dict get $job output_edge] eq "rise"}]
+    set lines {}
+    for {set i 0} {$i < 2} {incr i} {
+        for {set j 0} {$j < 2} {incr j} {
+            set fields [dict remove [point_fields $job $i $j] q_VPWR y0 y1]
+            dict set fields slew [lindex [dict get $job slews] $i]
+            dict set fields load [lindex [dict get $job loads] $j]
+            dict set fields q_VDDC -2e-15
+            dict set fields q_VPB -1e-16
+            dict set fields y0 [expr {$rising ? 0 : 1.8}]
+            dict set fields y1 [expr {$rising ? 1.8 : 0}]
+            dict set fields v_VPWR [expr {$rising ? 0 : 1.8}]
+            if {$i == 1 && $j == 1} {
+                set fields [dict merge $fields $changes]
+            }
+            lappend lines [result_line POINT $fields]
+        }
+    }
+    return [log_text $lines]
+}
+foreach name {SLEEP_ACK_SLEEP_rise SLEEP_ACK_SLEEP_fall} {
+    set job [dict get $switch_jobs $name]
+    set slews [lmap value [dict get $job slews] {char::num $value}]
+    set loads [lmap value [dict get $job loads] {char::num $value}]
+    dict set job slews $slews
+    dict set job loads $loads
+    dict set switch_jobs $name $job
+}
+set sleep_rise [dict get $switch_jobs SLEEP_ACK_SLEEP_rise]
+set sleep_fall [dict get $switch_jobs SLEEP_ACK_SLEEP_fall]
+expect_ok switch_end_clean {char::parse_output [switch_lines $sleep_rise {}] $sleep_rise} "SLEEP_ACK at 1.8 V and VPWR at 0 V at the end"
+foreach {name job changes good pattern} [list \
+        ack_rise_short $sleep_rise {y1 1.74582} 0 "*the output ends at 0.9699 of the supply, short of 0.9700*" \
+        ack_rise_past $sleep_rise {y1 1.74618} 1 "" \
+        ack_fall_short $sleep_fall {y1 0.05418} 0 "*the output ends at 0.0301 of the supply, short of 0.0300*" \
+        ack_fall_past $sleep_fall {y1 0.05382} 1 "" \
+        vpwr_fall_short $sleep_rise {v_VPWR 0.05418} 0 "*VPWR ends at 0.0301 of the supply, short of 0.0300*" \
+        vpwr_fall_past $sleep_rise {v_VPWR 0.05382} 1 "" \
+        vpwr_rise_short $sleep_fall {v_VPWR 1.74582} 0 "*VPWR ends at 0.9699 of the supply, short of 0.9700*" \
+        vpwr_rise_past $sleep_fall {v_VPWR 1.74618} 1 "" \
+        vpwr_garbled $sleep_fall {v_VPWR 1.7a} 0 "*v_VPWR is '1.7a', not a number*"] {
+    set text [switch_lines $job $changes]
+    if {$good} {
+        expect_ok switch_end_$name {char::parse_output $text $job} "[join $changes =] in [dict get $job id]"
+    } else {
+        expect_error switch_end_$name {char::parse_output $text $job} "line *: $pattern" "[join $changes =] in [dict get $job id]"
+    }
+}
+set text [string map {" v_VPWR=0" ""} [switch_lines $sleep_rise {}]]
+expect_error switch_end_vpwr_missing {char::parse_output $text $sleep_rise} "line *: no v_VPWR" "no v_VPWR field"
+
+# Write the switch's Liberty: its own supply types, the switched pg_pin and the switch pin
+run_case switch_liberty {
+    set cells [dict create uvhold_sc__inv_1 $plain_cell uvhold_sc__header_2 $switch_cell]
+    set jobs [concat [dict values $plain_jobs] [dict values $switch_jobs]]
+    set lib [char::assemble $switch_setup $cells $corner [synthetic_outputs $jobs none 0] {}]
+    set text [char::liberty::write $lib]
+    set start [string first {cell ("uvhold_sc__header_2")} $text]
+    set header [string range $text $start end]
+    set inverter [string range $text 0 $start]
+    set wanted {
+        "switch_cell_type : coarse_grain;"
+        "when : \"!SLEEP\";"
+        "when : \"SLEEP\";"
+        "pg_pin (\"VDDC\") \{\n            pg_type : \"primary_power\";\n            voltage_name : \"VDDC\";\n            related_bias_pin : \"VPB\";"
+        "pg_pin (\"VPWR\") \{\n            pg_type : \"internal_power\";\n            voltage_name : \"VPWR\";\n            direction : output;\n            switch_function : \"SLEEP\";\n            pg_function : \"VDDC\";\n        \}"
+        "pin (\"SLEEP\") \{\n            direction : input;\n            switch_pin : true;\n            related_power_pin : \"VDDC\";"
+        "function : \"SLEEP\";\n            related_power_pin : \"VDDC\";\n            related_ground_pin : \"VGND\";\n            power_down_function : \"(!VDDC + VGND)\";"
+    }
+    set missing [lmap line $wanted {expr {[string first $line $header] >= 0 ? [continue] : $line}}]
+    set stray [lmap word {always_on switch_cell_type switch_pin switch_function pg_function {"internal_power"}} {
+        expr {[string first $word $inverter] < 0 ? [continue] : $word}
+    }]
+    if {$start < 0 || [string first "always_on" $header] >= 0} {
+        lappend missing "a header group without always_on"
+    }
+    list [expr {![llength $missing] && ![llength $stray]}] \
+        "[llength $missing] of [llength $wanted] switch lines missing from the header's group[join [lmap line $missing {string cat ": " [lindex [split $line \n] 0]}] {}],\
+        switch words in the inverter's group: [expr {[llength $stray] ? [join $stray {, }] : "none"}]"
+}
+
 puts "simulations"
 
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
@@ -645,6 +835,31 @@ if {$prepared} {
     puts $message
 }
 
+# Describe the setup's power switch from its schematic, since its layout may not be drawn yet;
+# a missing one fails the switch's cases alone
+set switch_failed [catch {
+    set switch_name [lindex [dict keys [dict filter [dict get $uvhold_setup cells] script {name cell} {
+        expr {[dict exists $cell kind] && [dict get $cell kind] eq "switch"}
+    }]] 0]
+    if {$switch_name eq ""} {
+        error "char/uvhold.tcl has no cell of kind switch"
+    }
+    set switch_entry [dict get $uvhold_setup cells $switch_name]
+    set switch_netlist [file join $root cells $switch_name $switch_name.spice]
+    set switch_ports [char::read_ports $switch_netlist $switch_name]
+    set supplies [dict keys [dict get $uvhold_setup supplies]]
+    set switch_outputs [dict keys [dict get $switch_entry functions]]
+    set header_cell [dict merge $switch_entry [dict create name $switch_name netlist $switch_netlist ports $switch_ports \
+        inputs [lmap port $switch_ports {expr {$port in [concat $supplies $switch_outputs] ? [continue] : $port}}] \
+        outputs $switch_outputs pg_pins [lmap port $switch_ports {expr {$port in $supplies ? $port : [continue]}}] \
+        area 1 devices [char::count_devices $switch_netlist]]]
+    lappend jobs {*}[char::cell_jobs $uvhold_setup $header_cell $uvhold_tt $options $root $pdk_root 0]
+} switch_message]
+if {$switch_failed} {
+    set switch_message "could not prepare the switch's simulations: $switch_message"
+    puts $switch_message
+}
+
 # Write the cross-check deck: AC capacitance over DC bias points, and a DC sweep for leakage
 set bias_steps 360
 proc crosscheck_deck {corner pdk_root inv_load} {
@@ -665,6 +880,31 @@ proc crosscheck_deck {corner pdk_root inv_load} {
     lappend lines "V_L_VDDC L_VDDC 0 $vdd" "V_L_VPWR L_VPWR 0 $vdd" \
         "V_A_LEC A_LEC 0 pwl(0 $vdd 1n $vdd [expr {1e-9 + $::settle_slew / 0.6}] 0)" \
         "X_LEC A_LEC L_VDDC 0 0 L_VDDC L_VPWR Y_LEC uvhold_sc__lector_inv_1" "C_LEC Y_LEC 0 $::settle_load" ""
+
+    # Give the switch supplies of its own and one whole cycle of its input, its output supply left open
+    set switch_supplies {}
+    if {!$::switch_failed} {
+        set cell $::header_cell
+        set switch_supplies [char::powered [dict create supplies [dict get $::uvhold_setup supplies] open [dict get $cell drives]]]
+        set nodes [lmap port [dict get $cell ports] {
+            if {$port in [dict get $cell inputs]} {
+                string cat H_IN
+            } elseif {$port in [dict get $cell outputs]} {
+                string cat H_OUT
+            } elseif {$port eq [dict get $cell drives] || [dict get $::uvhold_setup supplies $port] eq "vdd"} {
+                string cat H_ $port
+            } else {
+                string cat 0
+            }
+        }]
+        set ramp [expr {$::switch_slew / 0.6}]
+        lappend lines ".include \"[dict get $cell netlist]\""
+        foreach supply $switch_supplies {
+            lappend lines "V_H_$supply H_$supply 0 $vdd"
+        }
+        lappend lines "V_H_IN H_IN 0 pwl(0 0 1n 0 [expr {1e-9 + $ramp}] $vdd 21n $vdd [expr {21e-9 + $ramp}] 0)" \
+            "X_H [join $nodes] [dict get $cell name]" "C_H H_OUT 0 $::switch_load" ""
+    }
     lappend lines ".control" "let step = 0" "while step <= $::bias_steps"
     lappend lines "  let bias = $vdd * step / $::bias_steps" \
         "  alter V_A_INV dc = \$&bias" "  alter V_A_CAP dc = \$&bias" "  ac lin 1 1e6 1e6" \
@@ -683,9 +923,23 @@ proc crosscheck_deck {corner pdk_root inv_load} {
 
     # Run the LECTOR's rise under the default step control and write the waveform for the test to read
     lappend lines "tran 1n $::settle_stop" "wrdata settle.txt v(A_LEC) v(Y_LEC)"
+
+    # Sum the charge that the switch's supplies deliver over its input cycle
+    if {[llength $switch_supplies]} {
+        set fields "SWITCH"
+        foreach supply $switch_supplies {
+            lappend lines "meas tran q_$supply integ i(V_H_$supply) from=0 to=41n"
+            append fields " $supply=\$&q_$supply"
+        }
+        lappend lines "echo \"$fields\""
+    }
     lappend lines "echo \"DONE\"" ".endc" ".end" ""
     return [join $lines \n]
 }
+
+# Cycle the switch's input at the second slew and load of its test grid
+set switch_slew 5.31329e-11
+set switch_load 1.33517e-15
 
 # Time the LECTOR's 90% rise at the fastest slew and largest load of its grid
 set settle_slew 1e-11
@@ -763,6 +1017,15 @@ proc sim_case {name script} {
         return
     }
     uplevel 1 [list run_case $name $script]
+}
+
+# Run a case of the switch's simulations, failing it when they could not be prepared
+proc switch_case {name script} {
+    if {$::switch_failed && !$::prepared} {
+        check $name 0 $::switch_message
+        return
+    }
+    uplevel 1 [list sim_case $name $script]
 }
 
 # Check the ideal buffer's delay and slew against RC
@@ -910,6 +1173,40 @@ foreach {state when} {0 !A 1 A} {
         compare [expr {[dict get $leakage $when] * 1e-9}] $power 0.01 pW 1e12 \
             "uvhold_sc__inv_1 leakage at A=$state against a DC sweep"
     }
+}
+
+# Check the switch's DC runs, in which the parser holds its output supply to its levels
+switch_case switch_leakage {
+    set leak [dict get $outputs "$tt_name/$switch_name/leakage"]
+    set shown [lmap {state watts} $leak {format "%s=%s %.4g pW" [dict get $header_cell inputs] $state [expr {$watts * 1e12}]}]
+    list [expr {[dict size $leak] == 2 && [char::greatest [dict values $leak]] > 0}] \
+        "$switch_name leakage with [dict get $header_cell drives] open, [join $shown {, }]"
+}
+
+# Check the switch's rise plus fall energy against one whole input cycle in a second simulation
+#
+# The cycle's supply energy is the two internal energies, the load's C V^2 and
+# the leakage over the cycle. The characteriser's rise takes off C V times the
+# output's swing to its stop, 2% short of the rail, which leaves 0.02 C V^2 of
+# difference, far under the bound at this load.
+switch_case switch_energy_cycle {
+    if {![regexp -line {^SWITCH (.*)$} $crosscheck -> fields]} {
+        error "the cross-check printed no SWITCH line"
+    }
+    set drawn 0.0
+    dict for {supply charge} [char::fields "SWITCH $fields" 0 {}] {
+        set drawn [expr {$drawn - $tt_vdd * $charge}]
+    }
+    set entry [lindex [dict get [char::assemble $uvhold_setup [dict create $switch_name $header_cell] $uvhold_tt $outputs {}] cells] 0]
+    set internal 0.0
+    foreach {kind rows} [lindex [dict get [lindex [dict values [dict get $entry outputs]] 0] power] 0] {
+        if {$kind in {rise_power fall_power}} {
+            set internal [expr {$internal + [lindex $rows 1 1] * 1e-12}]
+        }
+    }
+    set leakage [expr {[dict get $entry cell_leakage] * 1e-9 * 41e-9}]
+    compare $internal [expr {$drawn - $switch_load * $tt_vdd * $tt_vdd - $leakage}] 0.05 fJ 1e15 \
+        "$switch_name rise plus fall internal energy against one input cycle at the default step control"
 }
 
 # Check the stacked pair's leakage at two gmin values 1000 times apart

@@ -105,6 +105,32 @@ set code [catch {pg_pins::read_liberty_text [file join $cases text_pins.lib]} fo
 check text_pins [expr {$code == 0 && $found eq $expected}] \
     "two pins in one group and a continued attribute, [expr {$code == 0 ? "read '$found'" : "raised '$found'"}]"
 
+# Pass a header switch against its own schematic, and fail each of its faults
+puts "header switch"
+set header [dict create uvhold_sc__header_2 [file join $cases header_switch.spice]]
+expect_pass header_good [file join $cases header_good.lib] $header "two-finger header, VPWR internal_power from VDDC"
+foreach {case liberty schematic patterns detail} {
+    header_vpwr_primary header_vpwr_primary header_switch {{uvhold_sc__header_2: pg_pin VPWR has pg_type 'primary_power', expected internal_power}}
+        "VPWR typed primary_power"
+    header_pg_function header_pg_function header_switch {{uvhold_sc__header_2: pg_pin VPWR has pg_function VPB, expected VDDC}}
+        "VPWR fed from VPB"
+    header_sleep_vpwr header_sleep_vpwr header_switch {{uvhold_sc__header_2: pin SLEEP has related_power_pin VPWR, the switch's signal pins relate to its source VDDC}}
+        "SLEEP related to VPWR"
+    header_no_switch_type header_no_switch_type header_switch {{*PMOS diffusions tie to both VDDC (XB1P, XB2P, XF) and VPWR (XF)}}
+        "no switch_cell_type"
+    header_fine_grain header_fine_grain header_switch {{uvhold_sc__header_2: switch_cell_type is 'fine_grain'; the check knows coarse_grain headers}}
+        "switch_cell_type fine_grain"
+    header_no_switch_function header_no_switch_function header_switch {{uvhold_sc__header_2: pg_pin VPWR has no switch_function}}
+        "VPWR without switch_function"
+    header_switch_on_ack header_switch_on_ack header_switch {{uvhold_sc__header_2: pg_pin VPWR has switch_function 'SLEEP_ACK', and SLEEP_ACK is not an input pin}}
+        "switched by its own output"
+    header_no_fingers header_good header_no_fingers {{*the cell is a switch, but no PMOS drain or source ties to VPWR}}
+        "schematic without its fingers"
+} {
+    set edited [dict create uvhold_sc__header_2 [file join $cases $schematic.spice]]
+    expect_failure $case [file join $cases $liberty.lib] $edited $patterns $detail
+}
+
 # Fail each schematic fault against the clean tt library
 puts "schematic faults"
 foreach {case cell patterns detail} {

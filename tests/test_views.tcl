@@ -96,7 +96,7 @@ if {[catch {char::libread::load $tt_lib} library]} {
     set library {}
 } else {
     set cells [char::libread::cells $library]
-    check read_tt [expr {$cells eq {uvhold_sc__tap_1 uvhold_sc__fill_1 uvhold_sc__fill_2 uvhold_sc__fill_4 uvhold_sc__fill_8 uvhold_sc__inv_1 uvhold_sc__lector_inv_1}}] \
+    check read_tt [expr {[lrange $cells 0 6] eq {uvhold_sc__tap_1 uvhold_sc__fill_1 uvhold_sc__fill_2 uvhold_sc__fill_4 uvhold_sc__fill_8 uvhold_sc__inv_1 uvhold_sc__lector_inv_1}}] \
         "cells [join $cells]"
 
     set inverter [char::libread::cell $library uvhold_sc__inv_1]
@@ -123,8 +123,18 @@ if {[catch {char::libread::load $tt_lib} library]} {
     set found [list [llength [char::libread::pins $tap]] [lmap entry [dict get $tap attributes] {lindex $entry 0}] [llength [char::libread::pg_pins $tap]]]
     check tap_attributes [expr {$found eq {0 {area dont_use dont_touch} 5}}] "pins, attributes and pg_pins [join $found { / }]"
 
+    # Find the tap's line, which the error must name
+    set tap_line 0
+    set number 0
+    foreach text [split [slurp $tt_lib] \n] {
+        incr number
+        if {[string match {*cell ("uvhold_sc__tap_1")*} $text]} {
+            set tap_line $number
+            break
+        }
+    }
     set code [catch {char::libread::attribute $tap function} message]
-    check attribute_missing [expr {$code == 1 && [string match "*:64: cell uvhold_sc__tap_1 has no attribute 'function'" $message]}] \
+    check attribute_missing [expr {$tap_line > 0 && $code == 1 && [string match "*:$tap_line: cell uvhold_sc__tap_1 has no attribute 'function'" $message]}] \
         "asking the tap for a function raised '$message'"
 
     set found [lmap entry [char::libread::complex $library voltage_map] {join $entry =}]
@@ -321,7 +331,126 @@ expect_refusal verilog_extra_brace $out "*verilog: error: $path:[llength [split 
 expect_refusal verilog_usage $out "*verilog: error: expected a Liberty file and an output folder*usage:*" "one argument too many" \
     $verilog $tt_lib extra
 
+puts "verilog.tcl on a header switch"
+
+# Generate the header's model from its test Liberty
+set header_tt [file join $cases header_tt.lib]
+set header_ss [file join $cases header_ss.lib]
+set header_library [char::libread::load $header_tt]
+set header [lindex [char::libread::cells $header_library] 0]
+set header_models [file join $work header_verilog]
+lassign [run $tclsh $verilog $header_tt $header_models] status output
+set header_model [file join $header_models $header $header.v]
+set text [expr {[file exists $header_model] ? [slurp $header_model] : ""}]
+check header_verilog_runs [expr {$status == 0 && $text ne ""}] "exit $status: [lindex [split [string trim $output] \n] end]"
+
+# Declare VPWR as the model's output and the other supplies as inout
+set declared [regexp -all -inline -line {^\s+(output|inout)\s+wire (V\w+),?$} $text]
+set found [lmap {-> direction supply} $declared {string cat $supply = $direction}]
+check header_supply_ports [expr {$found eq {VDDC=inout VGND=inout VNB=inout VPB=inout VPWR=output}}] "supplies [join $found]"
+
+# Hold the path delay to the tables at the reference point
+set timing [lindex [char::libread::timings [char::libread::pin [char::libread::cell $header_library $header] SLEEP_ACK] SLEEP] 0]
+set wanted {}
+foreach kind {cell_rise cell_fall} {
+    set table [char::libread::table $header_library [lindex [char::libread::children $timing $kind] 0]]
+    lappend wanted [lindex [dict get $table values] 2 2]
+}
+set path "(SLEEP +=> SLEEP_ACK) = ([join $wanted {, }]);"
+check header_specify [expr {[string first $path $text] >= 0}] "model holds '$path'"
+
+# Compile every form of the model without a warning
+foreach {form flags} {plain {} functional {-DFUNCTIONAL} power {-DUSE_POWER_PINS} power_functional {-DUSE_POWER_PINS -DFUNCTIONAL}} {
+    lassign [icarus [file join $work header_compile $form] $header $flags [list $header_model]] status output
+    check header_compile_$form [expr {$status == 0 && [string trim $output] eq ""}] \
+        "iverilog $flags: exit $status[expr {[string trim $output] eq "" ? "" : ": [string trim $output]"}]"
+}
+
+# Run the bench on each form: SLEEP_ACK's delays, and VPWR and SLEEP_ACK through SLEEP and supply states
+set plain_states {awake 0 asleep 1 sleep_x x}
+set power_states {
+    awake {1 0} asleep {0 1} sleep_x {x x} sleep_z {x z} awake_vddc_off {x x}
+    asleep_vddc_off {x x} vddc_x {x x} vgnd_high {x x} awake_again {1 0}
+}
+set bench [file join $cases header_bench.v]
+foreach {form flags delays expected} [list \
+        timed {-gspecify} $wanted $plain_states \
+        functional {-DFUNCTIONAL} {0 0} $plain_states \
+        power_timed {-DUSE_POWER_PINS -gspecify} $wanted $power_states \
+        power_functional {-DUSE_POWER_PINS -DFUNCTIONAL} {0 0} $power_states] {
+    lassign [icarus [file join $work header_bench $form] header [concat $flags -DHEADER=$header] [list $bench $header_model] 1] status output
+    set measured {}
+    foreach {-> edge delay} [regexp -all -inline -line {^DELAY (rise|fall) ([0-9.]+)$} $output] {
+        dict set measured $edge $delay
+    }
+    set states {}
+    foreach {-> state levels} [regexp -all -inline -line {^STATE (\S+) (.*)$} $output] {
+        dict set states $state [lmap field $levels {lindex [split $field =] 1}]
+    }
+    if {$status || ![dict exists $measured rise] || ![dict exists $measured fall] || [dict size $states] != [dict size $expected]} {
+        check header_bench_$form 0 "exit $status, delays '$measured', [dict size $states] states: [string trim $output]"
+        continue
+    }
+    set got [list [dict get $measured rise] [dict get $measured fall]]
+    set ok [expr {abs([lindex $got 0] - [lindex $delays 0]) <= 0.0005 + 1e-9 && abs([lindex $got 1] - [lindex $delays 1]) <= 0.0005 + 1e-9}]
+    check header_bench_${form}_delay $ok "SLEEP_ACK rises after [lindex $got 0] ns and falls after [lindex $got 1] ns, want [join $delays { and }]"
+    dict for {state levels} $expected {
+        check header_bench_${form}_$state [expr {[dict get $states $state] eq $levels}] \
+            "[dict get $states $state], want [join $levels { and }]"
+    }
+}
+
+# Refuse a switch that the model could not drive, and leave no output
+set header_text [slurp $header_tt]
+set faults [file join $work header_faults]
+file mkdir $faults
+foreach {name from to phrase} {
+    switch_unknown_pin {switch_function : "SLEEP";} {switch_function : "WAKE";} "*/VPWR switch_function 'WAKE': the function names 'WAKE', which is not an input of the cell"
+    pg_function_unknown {pg_function : "VDDC";} {pg_function : "VDDX";} "*/VPWR has pg_function 'VDDX', which is not another pg_pin of the cell"
+    pg_function_missing {            pg_function : "VDDC";
+} {} "*/VPWR needs direction output, switch_function and pg_function together"
+    type_missing {        switch_cell_type : coarse_grain;
+} {} "*/VPWR has a switch_function or pg_function, but the cell has no switch_cell_type"
+    type_fine {switch_cell_type : coarse_grain;} {switch_cell_type : fine_grain;} "*has switch_cell_type fine_grain; the generator models coarse_grain switches"
+} {
+    if {[string first $from $header_text] < 0} {
+        check verilog_header_$name 0 "header_tt.lib has no '$from'"
+        continue
+    }
+    set path [file join $faults $name.lib]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $header_text]
+    close $channel
+    expect_refusal verilog_header_$name $out "*verilog: error: $path:*$phrase" $name $verilog $path
+}
+set path [file join $faults no_switch_pin.lib]
+set channel [open $path w]
+puts -nonewline $channel [string map [list {            direction : output;
+            switch_function : "SLEEP";
+            pg_function : "VDDC";
+} {}] $header_text]
+close $channel
+expect_refusal verilog_header_no_switch_pin $out "*verilog: error: $path:*is a coarse_grain switch with no pg_pin that has a switch_function" \
+    no_switch_pin $verilog $path
+
 puts "datasheet.tcl"
+
+# Hold the setup to the cells of the committed libraries, since a cell added to the
+# setup reaches lib/ only through make views, once its layout is drawn
+set interp [interp create -safe]
+$interp eval [slurp $setup]
+set setup_domains [$interp eval {set domains}]
+set setup_cells [$interp eval {set cells}]
+interp delete $interp
+set waiting [lmap name [dict keys $setup_cells] {expr {$name in $names ? [continue] : $name}}]
+if {[llength $waiting]} {
+    puts "datasheet: [join $waiting {, }] of char/uvhold.tcl not in lib/ yet, so left out of the cases on the committed libraries"
+    set setup [file join $work committed_setup.tcl]
+    set channel [open $setup w]
+    puts $channel [list set domains $setup_domains]
+    puts $channel [list set cells [dict filter $setup_cells script {name cell} {expr {$name ni $waiting}}]]
+    close $channel
+}
 
 # Write the sheets of the committed libraries
 set sheets [file join $work datasheet]
@@ -339,7 +468,11 @@ foreach name $names {
         continue
     }
     set lines [split [slurp $path] \n]
-    set ok [expr {[lindex $lines 0] eq "<!-- Generated by char/datasheet.tcl from $sources; do not edit. -->"
+    set origin "<!-- Generated by char/datasheet.tcl from $sources; do not edit. -->"
+    if {[dict exists $about $name figures]} {
+        set origin "<!-- Generated by char/datasheet.tcl from $sources, and figures.toml; do not edit. -->"
+    }
+    set ok [expr {[lindex $lines 0] eq $origin
         && [lindex $lines 1] eq "# $name" && [lindex $lines 3] eq "[dict get $about $name about]."}]
     check sheet_${name}_head $ok "opens with '[lindex $lines 0]', '[lindex $lines 1]', '[lindex $lines 3]'"
 }
@@ -419,6 +552,176 @@ expect_refusal datasheet_wrong_domain $out "*datasheet: error: *wrong_domain.tcl
     "LECTOR set in the switched domain" $datasheet [file join $cases wrong_domain.tcl] $tt_lib $ss_lib
 expect_refusal datasheet_usage $out "*datasheet: error: expected a setup file*usage:*" "one argument short" \
     $datasheet $setup $tt_lib
+
+puts "datasheet.tcl on a header switch"
+
+# Write the header's sheet from its test setup, Liberty and bench figures
+set header_setup [file join $cases header_setup.tcl]
+set header_sheets [file join $work header_datasheet]
+lassign [run $tclsh $datasheet $header_setup $header_tt $header_ss $header_sheets] status output
+set path [file join $header_sheets $header $header.md]
+set text [expr {[file exists $path] ? [slurp $path] : ""}]
+check header_datasheet_runs [expr {$status == 0 && $text ne ""}] "exit $status: [lindex [split [string trim $output] \n] end]"
+set lines [split $text \n]
+set interp [interp create -safe]
+$interp eval [slurp $header_setup]
+set header_about [dict get [$interp eval {set cells}] $header about]
+interp delete $interp
+set ok [expr {[lindex $lines 0] eq "<!-- Generated by char/datasheet.tcl from header_tt.lib and header_ss.lib, and header_figures.toml; do not edit. -->"
+    && [lindex $lines 1] eq "# $header" && [lindex $lines 3] eq "$header_about."}]
+check header_sheet_head $ok "opens with '[lindex $lines 0]', '[lindex $lines 1]', '[lindex $lines 3]'"
+set sections [regexp -all -inline -line {^## .*$} $text]
+check header_sheet_sections [expr {$sections eq {{## Switching sequence} {## Bench figures} {## Pins} {## Delay and output transition} {## Leakage and internal energy}}}] \
+    "sections [join $sections {, }]"
+
+# Give the switching sequence from the switch_function and SLEEP_ACK's function
+foreach {step row} {
+    awake "| 0 | 0 | on | off | at VDDC less the droop |"
+    sleeping "| to 1 | rises after the delay below | turn off | turns on | falls to VGND within discharge_us |"
+    asleep "| 1 | 1 | off | on | at VGND |"
+    waking "| to 0 | falls after the delay below | turn on | turns off | rises to VDDC within wake_ns, drawing up to inrush_ma |"
+} {
+    check header_sheet_sequence_$step [expr {[string first $row $text] >= 0}] "row '$row'"
+}
+
+# Give every bench figure at both corners with its run
+foreach {figure label tt ss} {
+    ron_ohm "On-resistance, VDDC to VPWR (ohm)" 11.8 15.9
+    droop_mv "Droop, VDDC less the lowest VPWR (mV)" 12.3 17.6
+    off_leakage_na "Off leakage, VDDC current with SLEEP high (nA)" 0.052 0.94
+    wake_ns "Wake time, SLEEP falling to VPWR at 90% (ns)" 41.5 63.2
+    inrush_ma "Inrush, peak VDDC current at wake (mA)" 3.1 2.4
+    discharge_us "Discharge time, SLEEP rising to VPWR below 5% (us)" 0.82 1.35
+} {
+    set row "| $label | $tt \[1\] | $ss \[2\] |"
+    check header_sheet_$figure [expr {[string first $row $text] >= 0}] "row '$row'"
+}
+set runs [regexp -all -inline -line {^- \[\d\] `.*`$} $text]
+check header_sheet_runs [expr {$runs eq [list \
+    "- \[1\] `signoff sim signoff/uvhold.toml header --corner tt_025C_1v80 on commit abc1234`" \
+    "- \[2\] `signoff sim signoff/uvhold.toml header --corner ss_100C_1v60 on commit abc1234`"]}] "runs [join $runs { / }]"
+check header_sheet_source [expr {[string first "The bench figures come from tests/cases/views/header_figures.toml (made_up_figures.tcl)." $text] >= 0}] \
+    "names the figures file and its generator"
+
+# Take the pins, delays and leakage from the Liberty files
+set header_ss_library [char::libread::load $header_ss]
+set caps [lmap library [list $header_library $header_ss_library] {
+    format %.4g [expr {[char::libread::attribute [char::libread::pin [char::libread::cell $library $header] SLEEP] capacitance] * 1000}]
+}]
+set row "| SLEEP | input | VDDC | [join $caps { | }] |"
+check header_sheet_pins [expr {[string first $row $text] >= 0}] "row '$row'"
+set timing [lindex [char::libread::timings [char::libread::pin [char::libread::cell $header_library $header] SLEEP_ACK] SLEEP] 0]
+set figures {}
+foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+    set table [char::libread::table $header_library [lindex [char::libread::children $timing $kind] 0]]
+    lappend figures [format %.4g [lindex [dict get $table values] 2 end]]
+}
+set row "| SLEEP to SLEEP_ACK | tt_025C_1v80 | [format %.4g [lindex [dict get $table index_1] 2]] | [format %.4g [expr {[lindex [dict get $table index_2] end] * 1000}]] | [join $figures { | }] |"
+check header_sheet_delay_row [expr {[string first $row $text] >= 0}] "row '$row'"
+set leaks {}
+foreach library [list $header_library $header_ss_library] {
+    foreach group [char::libread::children [char::libread::cell $library $header] leakage_power] {
+        if {[char::libread::attribute $group when] eq "SLEEP"} {
+            lappend leaks [format %.4g [expr {[char::libread::attribute $group value] * 1000}]]
+        }
+    }
+}
+set row "| `SLEEP` | [join $leaks { | }] |"
+check header_sheet_leakage [expr {[string first $row $text] >= 0}] "row '$row'"
+
+# Keep the sheet to one page: prose wrapped at 100 characters, a line a table row, half a line a gap
+set page 0
+foreach line [lrange $lines 1 end] {
+    if {[string trim $line] eq ""} {
+        set page [expr {$page + 0.5}]
+    } elseif {[string index $line 0] eq "|"} {
+        set page [expr {$page + 1}]
+    } else {
+        set page [expr {$page + ([string length $line] + 99) / 100}]
+    }
+}
+check header_sheet_one_page [expr {$page <= 70}] "$page printed lines, at most 70"
+
+# Refuse a figures file that is missing, garbled or incomplete, and leave no output
+set figures_base [slurp [file join $cases header_figures.toml]]
+set figures_folder [file join $work figures]
+file mkdir $figures_folder
+set setup_base [slurp $header_setup]
+
+# Write a setup that names a figures file, and that file from the sample with edits
+proc figures_case {name edits {write 1}} {
+    set text $::figures_base
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            error "the sample figures file has no '$from'"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    set figures [file join $::figures_folder $name.toml]
+    if {$write} {
+        set channel [open $figures w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    set setup [file join $::figures_folder $name.tcl]
+    set channel [open $setup w]
+    puts -nonewline $channel [string map [list tests/cases/views/header_figures.toml $figures] $::setup_base]
+    close $channel
+    return $setup
+}
+
+set droop_tt "name = \"droop_mv\"\ncorner = \"tt_025C_1v80\"\nvalue = 12.3\nunit = \"mV\"\n"
+set inrush_tt "\[\[figure\]\]\nname = \"inrush_ma\"\ncorner = \"tt_025C_1v80\"\nvalue = 3.1\nunit = \"mA\"\nrun = \"signoff sim signoff/uvhold.toml header --corner tt_025C_1v80 on commit abc1234\"\n\n"
+set ss_start [string first "\[\[figure\]\]\nname = \"ron_ohm\"\ncorner = \"ss_100C_1v60\"" $figures_base]
+set ss_tables [string range $figures_base $ss_start end]
+foreach {name edits phrase} [list \
+        value_garbled {"value = 12.3" "value = 12.3.4"} "*:*: value must be a number, not 12.3.4" \
+        value_quoted {"value = 12.3" "value = \"12.3\""} "*:*: value must be a number, not \"12.3\"" \
+        unit_bare {"unit = \"mV\"" "unit = mV"} "*:*: unit must be a quoted string that is not empty, not mV" \
+        run_empty {"run = \"signoff sim signoff/uvhold.toml header --corner ss_100C_1v60 on commit abc1234\"\n" "run = \"\"\n"} "*:*: run must be a quoted string that is not empty, not \"\"" \
+        no_equals {"unit = \"mV\"" "unit \"mV\""} "*:*: cannot read 'unit \"mV\"'" \
+        key_unknown {"value = 12.3\n" "value = 12.3\nnote = \"peak\"\n"} "*:*: a figure has no key 'note'; the keys are name, corner, value, unit and run" \
+        key_twice {"value = 12.3\n" "value = 12.3\nvalue = 12.4\n"} "*:*: 'value' is given twice in one figure" \
+        table_other {"\[\[figure\]\]\nname = \"droop_mv\"" "\[figure\]\nname = \"droop_mv\""} "*:*: '\\\[figure\\\]' is not a \\\[\\\[figure\\\]\\\] table" \
+        key_first {"# Generated by" "name = \"droop_mv\"\n# Generated by"} "*:*: 'name' stands before the first \\\[\\\[figure\\\]\\\] table" \
+        generator_missing {"# Generated by" "# Written by"} "*/figures/generator_missing.toml: no '# Generated by SCRIPT' comment above the figures" \
+        figure_unknown {"name = \"droop_mv\"\ncorner = \"tt" "name = \"droop_mV\"\ncorner = \"tt"} "*:*: 'droop_mV' is not one of the figures ron_ohm, droop_mv, *" \
+        unit_wrong [list $droop_tt [string map {{"mV"} {"V"}} $droop_tt]] "*:*: droop_mv is in V, not mV" \
+        corner_unknown [list $droop_tt [string map {tt_025C_1v80 ff_n40C_1v95} $droop_tt]] "*:*: droop_mv names corner ff_n40C_1v95, which is not one of tt_025C_1v80 and ss_100C_1v60" \
+        figure_twice {"name = \"droop_mv\"\ncorner = \"ss_100C_1v60\"" "name = \"droop_mv\"\ncorner = \"tt_025C_1v80\""} "*:*: droop_mv at tt_025C_1v80 is given twice" \
+        figure_missing [list $inrush_tt ""] "*figure_missing.toml has no inrush_ma at tt_025C_1v80" \
+        corner_missing [list $ss_tables ""] "*corner_missing.toml has no ron_ohm at ss_100C_1v60" \
+        key_missing {"value = 12.3\n" ""} "*:*: the figure has no 'value'" \
+        cut_short [list $ss_tables [string range $ss_tables 0 [string first "unit =" $ss_tables]-1]] "*:*: the figure has no 'unit'"] {
+    if {[catch {figures_case $name $edits} setup_path]} {
+        check figures_$name 0 $setup_path
+        continue
+    }
+    expect_refusal figures_$name $out "*datasheet: error: $phrase" "figures $name" $datasheet $setup_path $header_tt $header_ss
+}
+set setup_path [figures_case absent {} 0]
+expect_refusal figures_absent $out "*datasheet: error: *absent.toml: no such figures file" "no figures file" \
+    $datasheet $setup_path $header_tt $header_ss
+
+# Refuse a switch that the setup and Liberty disagree on, or that names no figures file
+set path [file join $figures_folder no_figures_key.tcl]
+set channel [open $path w]
+puts -nonewline $channel [string map {"        figures tests/cases/views/header_figures.toml\n" ""} $setup_base]
+close $channel
+expect_refusal datasheet_switch_no_figures $out "*datasheet: error: *no_figures_key.tcl: switch cell $header names no 'figures' file" \
+    "switch without a figures key" $datasheet $path $header_tt $header_ss
+set path [file join $figures_folder not_switch.tcl]
+set channel [open $path w]
+puts -nonewline $channel [string map {"kind switch drives VPWR off SLEEP " ""} $setup_base]
+close $channel
+expect_refusal datasheet_switch_setup_plain $out "*datasheet: error: *not_switch.tcl does not make $header a switch, and *header_tt.lib gives it switch_cell_type coarse_grain" \
+    "setup without kind switch" $datasheet $path $header_tt $header_ss
+set plain_tt [file join $faults type_missing_tt.lib]
+set channel [open $plain_tt w]
+puts -nonewline $channel [string map [list "        switch_cell_type : coarse_grain;\n" ""] $header_text]
+close $channel
+expect_refusal datasheet_switch_liberty_plain $out "*datasheet: error: *header_setup.tcl makes $header a switch, and *type_missing_tt.lib does not give it switch_cell_type coarse_grain" \
+    "Liberty without switch_cell_type" $datasheet $header_setup $plain_tt $header_ss
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

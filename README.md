@@ -2,7 +2,7 @@
 
 uvhold is a SKY130 standard-cell library for the sleep controller of a battery sensor node, and the controller block that proves it. The controller is always on: it counts ticks of the low-frequency oscillator while the rest of the node sleeps, keeps a 16-bit compare value through power-down, and drives the header switch that cuts the sleep domain. Every cell is built from source: an xschem schematic, a Magic layout painted by Tcl procedures, and the views written from those two.
 
-The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, the cell template is described in `doc/template.rst`, and the characteriser in `doc/characterisation.rst`. Each cell's datasheet is `cells/NAME/NAME.md`.
+The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, the cell template is described in `doc/template.rst`, the characteriser in `doc/characterisation.rst`, and the header switch and its finger count in `doc/header.rst`. Each cell's datasheet is `cells/NAME/NAME.md`.
 
 ## Cells
 
@@ -12,8 +12,9 @@ The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, 
 | uvhold_sc__fill_1, _2, _4, _8 | none | 1, 2, 4, 8 | 1.877 a site | row fill |
 | uvhold_sc__inv_1 | switched (VPWR) | 3 | 5.630 | Y = !A |
 | uvhold_sc__lector_inv_1 | always-on (VDDC) | 6 | 11.261 | Y = !A, LECTOR low-leakage form |
+| uvhold_sc__header_34 | VDDC to VPWR | 40, on `uvhold_site_2x` | 150.144 | power switch, 34 fingers, VPWR off and discharged while SLEEP is high |
 
-The areas are the `area_um2` figures that `signoff run signoff/uvhold.toml` printed on 19 December 2026, in the CI run of the commit that added this sentence. Cells not yet built are listed in `signoff/pending`.
+The areas are the `area_um2` figures that `signoff run signoff/uvhold.toml` printed, on 19 December 2026 in the CI run of the commit that added this sentence, and for the header on 20 December 2026 on the tree of the commit that added it. Cells not yet built are listed in `signoff/pending`.
 
 ## Tools
 
@@ -36,6 +37,7 @@ Build the library, then run the project's tests and sign-off:
 | `extract` | writes the extracted netlists to `build/extracted/` with `signoff extract` |
 | `kit-reference` | characterises the kit's inv_1 and nand2_1 and compares them with the kit's tables (`signoff/kit_reference.toml`) |
 | `signoff` | runs the whole sign-off |
+| `pdn-smoke` | inserts the header with OpenROAD's pdngen on the planned floorplan and checks the result (not part of `test`) |
 | `test` | runs the project's tests, the kit reference run, then the whole sign-off |
 | `clean` | removes `build/` |
 

@@ -34,7 +34,7 @@ The template is one Tcl file, `tech/template.tcl`, read by every layout script, 
 | Pins | li1, centred on track crossings |
 | N-well, implants | one n-well edge and one nsdm/psdm edge at fixed heights in every cell, so wells and implants merge across abutted cells and across the shared VPWR rail |
 | Taps | separate cells, `uvhold_sc__tap_1`, at a pitch that puts every device within the kit's latch-up distance (signoff holds 15 um) |
-| Double site | `uvhold_site_2x`, 0.46 x 8.16 um, two flipped rows, for the header only |
+| Double site | `uvhold_site_2x`, 0.46 x 8.16 um, an R0 row under a flipped one, for the header only |
 
 Every cell, fill and tap included, carries both rails, the VDDC track and the two well edges across its full width, so a row of abutted cells has continuous rails, a continuous VDDC stripe and continuous wells.
 
@@ -62,7 +62,7 @@ A LECTOR output falls within about a nanosecond, several times slower than the p
 
 The retention flip-flop is a master-slave flip-flop on VPWR with a balloon latch on VDDC. CLK drives one local inverter no larger than 0.42/0.64 um, whose output and a second inverter drive the master and slave gates and nothing else, so CLK's load stays below the kit dfrtp_1's. SAVE copies the slave into the balloon. RESTORE drives the balloon value back into the slave while CLK is held low, and the balloon's own inverters, SAVE and RESTORE buffers sit on VDDC. The datasheet states that CLK must be low from SAVE until RESTORE has fallen. With SAVE and RESTORE low the balloon is isolated from the slave, so a collapsing VPWR cannot reach it. The flop has no reset, because the compare register is loaded by software before its first use and a reset would have to spare the balloon.
 
-The header is drawn two rows high on `uvhold_site_2x`, with VPWR on both long edges, VGND in the middle and a VDDC track in each half, because OpenROAD's switch insertion removes a switch that spans fewer than two rows (PDN-0223). It holds pfet_01v8_hvt fingers with source on VDDC and drain on VPWR, and one nfet_01v8 from VPWR to VGND. A small buffer on VDDC takes the SLEEP pin and drives the finger gates, the discharge device and an acknowledge output, SLEEP_ACK, so headers can be chained. The finger count and the number of instances are set by the droop row below, measured as a transient: at each bus_clk edge the switched domain draws a peak several times its 1 ns average, so a header sized from the average droops about three times the limit.
+The header is drawn two rows high on `uvhold_site_2x`, as the kit draws its own double-height cells: VGND on both long edges, VPWR in the middle, and one n-well over the middle with a VDDC track on each side of the VPWR rail. It fills a double row, which OpenROAD's switch insertion needs (PDN-0223), and it meets the single rows as an R0 row under a flipped one. It holds pfet_01v8_hvt fingers with source on VDDC and drain on VPWR, each running through the whole n-well under the VPWR rail, and one nfet_01v8 from VPWR to VGND. Two inverters on VDDC buffer the SLEEP pin onto one net that drives every finger gate, the discharge device's gate and the acknowledge output, SLEEP_ACK, so headers can be chained. SLEEP high turns the fingers off and the discharge device on. VPWR and VPB are each one piece. The two VDDC tracks are joined by met2 inside the cell. VGND and VNB are in two pieces, one at each edge, which the rows join as they join every cell's rails. The finger count is one parameter of the layout script. The finger count and the number of instances are set by the droop row below, measured as a transient: at each bus_clk edge the switched domain draws a peak several times its 1 ns average, so a header sized from the average droops about three times the limit. The header's Liberty uses the switch form: VDDC is its `primary_power`, VPWR an `internal_power` pin with `switch_function` SLEEP and `pg_function` VDDC, and the cell is `dont_use` and `dont_touch`, because its SLEEP_ACK follows SLEEP and the resizer would otherwise take it for a buffer.
 
 ## The block
 
@@ -83,7 +83,7 @@ The sleep controller (`block/rtl/sleep_ctrl.v`) has the ports below.
 
 The state machine runs on lfo_clk in the always-on domain. sleep_req reaches it through its isolation gate and two aon_dfrtp_1. The isolation NOR2 takes sleep_req itself, so its output is the inverted request, and both its clamp and the synchronisers' reset value read as a request. The state machine arms after por_n rises, and again after each release of isolation, only once it has sampled a real low of sleep_req after that event. A low sampled before the release does not count, and a request is taken only while it is armed. A request is also refused until the compare register has been written once since por_n rose. The first completed write sets a switched dfrtp_1 that holds until the synchroniser's reset, and that flip-flop sets an always-on loaded flag through an isolation gate and two aon_dfrtp_1. The gate takes the flip-flop's inverted output, so its clamp reads as not written. Only por_n clears the loaded flag. Until it is set, the isolation gates between cmp_q and the counter stay closed, so the counter never sees the register's unwritten X. On a request the state machine first stops the register clock. The stop request crosses into bus_clk through two switched flip-flops (dfrtp_1). Their output, run, is the enable of a latch-based clock gate (dlclkp_1) that latches it while bus_clk is low, and it also gates cmp_we inside the bus_clk domain, so the register clock opens and closes only between pulses and the write enable changes only on bus_clk edges. A write is never clipped. run returns to lfo_clk through an isolation NOR2 and two aon_dfrtp_1 as the acknowledgement. The NOR2 takes run itself, so its clamp reads as running and can never acknowledge a stop. The state machine goes on after the acknowledgement, or after four lfo_clk cycles without one. Within the bus_clk range of the port table a running bus_clk passes the stop request in at most three of its edges (23 us at 131 kHz), so the acknowledgement arrives before the time-out ends, and the time-out is taken only when bus_clk is stopped and no write is in flight. It then raises clk_hold, an always-on signal that holds the register's CLK low through a switched nor2_1, so CLK is low from the moment VPWR returns, whatever state the clock gate powers up in. Only then does it load the down-counter from the compare register, which no longer changes, assert SAVE for one lfo_clk cycle, lower it, assert the isolation enable, and one cycle later raise SLEEP to open the headers, so SAVE and RESTORE are both low whenever SLEEP is high. It holds the synchroniser and the written flip-flop in reset while por_n is low and for two lfo_clk cycles after it rises, and again while asleep, so run and the written flag start low at power-up and whenever VPWR returns. Software waits for cmp_ready before its first write. The counter decrements once per lfo_clk cycle. At zero it lowers SLEEP, waits a fixed number of lfo_clk cycles for VPWR to settle, asserts RESTORE, lowers RESTORE, and one lfo_clk cycle later releases isolation, drops clk_hold and the synchroniser's reset, releases the stop request and pulses wake_irq. CLK may rise once when clk_hold drops, if bus_clk is high and the clock gate powered up open, but run is still low, so the register reloads its own value. run then rises on a bus_clk edge and the clock gate opens on a low phase. Because the register clock is held low through sleep, the master tracks D = Q before the clock resumes. The compare register keeps its value through every sleep, so software writes it once.
 
-The headers are placed by OpenROAD's own power-switch insertion rather than by hand: `set_voltage_domain` names VDDC as the power net and VPWR as the switched power net, `define_power_switch_cell` names header_N with its SLEEP control, SLEEP_ACK acknowledge, VPWR, VDDC and VGND pins, and `define_pdn_grid -power_switch_cell` inserts a header wherever a VPWR rail meets the grid, with `-power_control_network DAISY`. The flow stops on PDN-0223 or PDN-0240, because either means that headers were silently dropped, and it checks that the number of headers equals the VDDC straps times the double rows. The daisy chain turns the headers on one after another, which limits the surge into the discharged domain at wake-up. The grid's straps carry VDDC and VGND, and the rails carry VPWR.
+The planned floorplan has 16 rows of 140 sites (64.4 um), and met4 straps of VDDC and VGND at a 32.2 um pitch, the VDDC straps at x = 16.1 and 48.3 um. `initialize_floorplan` adds `uvhold_site_2x` rows over each pair of rows (`-additional_sites`), because the installed OpenROAD inserts switches only in rows of the switch cell's own site (PDN-0240 otherwise). Row 0 is R0, so every double row has VGND on its edges and a VPWR rail in the middle, as the header does. A header stands in every double row under each VDDC strap, 16 in the planned block, and each VPWR rail is fed by its own double row's two headers. The headers are placed by OpenROAD's own power-switch insertion rather than by hand: `set_voltage_domain` names VDDC as the power net and VPWR as the switched power net, `define_power_switch_cell` names header_N with its SLEEP control, SLEEP_ACK acknowledge, VPWR, VDDC and VGND pins, and `define_pdn_grid -power_switch_cell` inserts the headers with `-power_control_network DAISY`. The flow stops on PDN-0213, PDN-0223 or PDN-0240, because each means that straps or headers were silently dropped, and it checks that the number of headers equals the VDDC straps times the double rows. The daisy chain turns the headers on one after another, which limits the surge into the discharged domain at wake-up. The VDDC lines are drawn before pdngen, and `add_pdn_connect -layers {met2 met4}` drops the VDDC vias onto them. pdngen also straps VPWR on met4, because it will not leave the VPWR rails without a strap (PDN-0179), so the straps carry VDDC, VGND and VPWR, the VPWR rails are one net, and the header must never be placed on any rail but a VPWR rail.
 
 Yosys maps the RTL onto uvhold cells only. The always-on part is mapped onto the always-on cells and the switched part onto the switched cells, by hierarchy, with the library's `dont_use` lists per module. OpenROAD floorplans the block with `uvhold_site` rows, inserts taps at the template's pitch, draws each row's VDDC line as special wiring over the cells' tracks, builds the grid and inserts the headers as above, connects the VDDC lines to the VDDC straps, places, builds the oscillator clock tree from aon_clkbuf cells and the bus clock tree from buf_2, fills every gap, routes, and writes the ODB, DEF and GDS. Fill goes in before global routing, because the router crosses rows on met2 in the gaps, and a fill cell placed there afterwards would short its VDDC stripe to that wire. A project check reads the routed netlist and fails if any always-on cell input comes from a switched cell or a switched-domain port other than through an isolation gate, or if a buffer of one domain was inserted on a net of the other.
 
@@ -118,11 +118,11 @@ The specification's own benches, in `benches/`, are run by signoff at every corn
 |---|---|---|
 | retention | `q0_restored` and `q1_restored` (Q over VDDC after save, power-down and restore of a stored 0 and a stored 1), `vpwr_asleep` (VPWR over VDDC at the end of the sleep interval), `vpwr_min` (lowest VPWR over VDDC) | q0 from -0.05 to 0.1, q1 at least 0.9, vpwr_asleep from -0.05 to 0.01, vpwr_min at least -0.05 |
 | clock_load | `clk_cap_ratio` (CLK capacitance of retention_dff_1 over that of sky130_fd_sc_hd__dfrtp_1, both extracted, same bench), `clk_cap_ff`, `kit_clk_cap_ff`, `energy_per_cycle_fj`, `kit_energy_per_cycle_fj` (D held) | clk_cap_ratio at most 1.0; the rest printed |
-| header | `droop_mv` (VDDC minus the lowest VPWR while the block's headers feed the switched domain at its worst activity), `off_leakage_na` | droop_mv from 0 to 50; leakage printed |
+| header | `droop_mv` (VDDC minus the lowest VPWR while the block's headers feed the switched domain at its worst activity), `off_leakage_na` (VDDC current with SLEEP high), `wake_ns` (SLEEP falling to VPWR at 90% of VDDC at its lowest cell), `inrush_ma` (peak VDDC current at wake), `discharge_us` (SLEEP rising to VPWR below 5% of VDDC at its highest cell) | droop_mv from 0 to 50; the rest printed |
 | lector | leakage for each input vector, node a and b voltages, 50% delays and 90% settling times of LECTOR, plain and kit NAND2, stack-node voltage and `vth_ln_1_plus_n` | printed only |
 | clock_buffers | rise and fall delays, their balance, input capacitance | printed only |
 
-The retention bench drives the headers' SLEEP pin, not an ideal switch, and loads VPWR with the extracted switched domain (16 retention flip-flops and their write logic), never a current source. It sleeps for the longest interval, 0xFFFF lfo_clk cycles (2 s), because a latch on a 0 V rail keeps its data for about 1 ms at ss and up to 1 s at tt, and a shorter sleep would let a balloon on VPWR pass. The header bench loads VPWR with the routed block's whole switched netlist, extracted with its wiring: the compare register and its write logic, the buf_2 bus clock tree, 30 fF on each cmp_q port, and the resistance of the met1 VPWR rails between the headers and every cell. It writes 0x0000 and then 0xFFFF at the bus clock's highest rate, and droop_mv is VDDC minus the lowest VPWR at any cell's rail. Until the block is routed, at build step 3, the bench runs on a stand-in of the same load built from the kit's cells, because the project's own switched cells do not exist yet: sixteen sky130_fd_sc_hd__dfrtp_1, a dlclkp_1, buf_2, nor2_1 and inv_1 of the kit, the stated port loads, and a rail resistance calculated from the template's met1 rail width over the block's planned row length. It sets a provisional finger count. The finger count and instance count are then set again at build step 7 from the run on the routed block, never from the register alone, and the droop row stays pending until that run meets it. The header, the retention flop and every cell that these two benches instantiate are extracted with resistance (`parasitics = "rc"`), because diffusion contacts and li1 add 14 to 18% to a header's resistance.
+The retention bench drives the headers' SLEEP pin, not an ideal switch, and loads VPWR with the extracted switched domain (16 retention flip-flops and their write logic), never a current source. It sleeps for the longest interval, 0xFFFF lfo_clk cycles (2 s), because a latch on a 0 V rail keeps its data for about 1 ms at ss and up to 1 s at tt, and a shorter sleep would let a balloon on VPWR pass. The header bench loads VPWR with the routed block's whole switched netlist, extracted with its wiring: the compare register and its write logic, the buf_2 bus clock tree, 30 fF on each cmp_q port, and the resistance of the met1 VPWR rails between the headers and every cell. It writes 0x0000 and then 0xFFFF at the bus clock's highest rate, and droop_mv is VDDC minus the lowest VPWR at any cell's rail. Until the block is routed, at build step 3, the bench runs on a stand-in of the same load built from the kit's cells, because the project's own switched cells do not exist yet: sixteen sky130_fd_sc_hd__dfrtp_1, a dlclkp_1, buf_2, nor2_1 and inv_1 of the kit, the stated port loads, and a rail resistance calculated from the template's met1 rail width over the block's planned row length. Because the placement is not known yet, the stand-in puts the whole load on one VPWR rail of the planned floorplan, fed by that double row's two headers at the strap positions and daisy-chained as the block chains them. It leaves out the help of the other double rows' headers through the VPWR straps, so it is pessimistic. The rail is drawn as a ladder of eight segments over the 64.4 um row, each segment 8.05 um of one 0.48 um met1 rail (0.125 ohm a square), with two dfrtp_1 at the middle of each segment and the clock cells at the middle of the row. The bench wakes the domain through SLEEP, writes, and sleeps it again, so it also gives the wake time, the inrush current and the discharge time. It sets a provisional finger count. The finger count and instance count are then set again at build step 7 from the run on the routed block, never from the register alone, and the droop row stays pending until that run meets it. The header, the retention flop and every cell that these two benches instantiate are extracted with resistance (`parasitics = "rc"`), because diffusion contacts and li1 add 14 to 18% to a header's resistance.
 
 Each fault that the specification names is a `[[fault]]` entry, added with the part that it tests. Each is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug.
 
@@ -181,6 +181,7 @@ CI must end within 60 minutes on a two-core machine. Budget, to be measured and 
 | horizontal met2 VDDC blocks met2 crossing rows | route crossings on met3 and met4; measure routability on the block |
 | signoff's logic check and a two-store retention model | describe the balloon in a statetable; where signoff cannot judge it, a 'tool:' row and the retention bench stand in |
 | a header wake-up surge dips VDDC | measure the VPWR ramp and the VDDC current at wake-up in the header bench |
+| the VPWR straps that pdngen adds take met4 room beside the VDDC and VGND straps | keep block utilisation moderate, and check the straps' nets and the VDDC via stacks over every header in the block flow |
 | LECTOR settling tails slow the always-on counter | the carry chain at ss against the 30.5 us lfo_clk period, from the block's timing |
 | slow LECTOR edges cost short-circuit energy in the gates they drive | the study reports always-on energy a count beside leakage |
 | CI time on two cores | one ngspice session per cell, corner and table, a pool of workers, and the budget above measured at every change |
