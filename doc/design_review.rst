@@ -622,3 +622,32 @@ through a further round.
      - The pg_pin read-back test on the header's Liberty (this step); a
        block-flow check that every header is a pdngen instance (build
        step 7).
+
+Found in the header step
+------------------------
+
+The OpenROAD run of ``make pdn-smoke`` on the header as drawn showed one more
+fault in the plan. The plan has been corrected. The correction has not been
+through a review round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 52
+     - pdngen places each header at the lowest site where its VDDC pin covers
+       the strap. The header's VDDC tracks run the full cell width, so the
+       column under the strap at x = 16.1 um starts 1.38 um past the core's
+       left edge and its headers leave their rows.
+     - medium
+     - The plan lists the placement as a risk of build step 7: the block flow
+       places the headers under the straps, or the header's LEF gives a VDDC
+       pin that only the strap's position satisfies.
+     - ``make pdn-smoke`` (this step); the block flow's placement check
+       (build step 7).
+

@@ -41,6 +41,6 @@ Build the library, then run the project's tests and sign-off:
 | `test` | runs the project's tests, the kit reference run, then the whole sign-off |
 | `clean` | removes `build/` |
 
-The characteriser runs one ngspice process for each core. It takes about 3.5 minutes on two cores; `doc/budget.rst` keeps the measured times.
+The characteriser runs one ngspice process for each core. It takes about 5 minutes on two cores; `doc/budget.rst` keeps the measured times.
 
 CI runs `.ci/run`, which installs the Debian packages the build uses, creates `$HOME/.xschem` and runs `make test`. It passes only if both sign-off runs, the kit reference run's and the library's, end in `SIGNOFF PASS` or `SIGNOFF OPEN`.

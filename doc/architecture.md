@@ -122,7 +122,7 @@ The specification's own benches, in `benches/`, are run by signoff at every corn
 | lector | leakage for each input vector, node a and b voltages, 50% delays and 90% settling times of LECTOR, plain and kit NAND2, stack-node voltage and `vth_ln_1_plus_n` | printed only |
 | clock_buffers | rise and fall delays, their balance, input capacitance | printed only |
 
-The retention bench drives the headers' SLEEP pin, not an ideal switch, and loads VPWR with the extracted switched domain (16 retention flip-flops and their write logic), never a current source. It sleeps for the longest interval, 0xFFFF lfo_clk cycles (2 s), because a latch on a 0 V rail keeps its data for about 1 ms at ss and up to 1 s at tt, and a shorter sleep would let a balloon on VPWR pass. The header bench loads VPWR with the routed block's whole switched netlist, extracted with its wiring: the compare register and its write logic, the buf_2 bus clock tree, 30 fF on each cmp_q port, and the resistance of the met1 VPWR rails between the headers and every cell. It writes 0x0000 and then 0xFFFF at the bus clock's highest rate, and droop_mv is VDDC minus the lowest VPWR at any cell's rail. Until the block is routed, at build step 3, the bench runs on a stand-in of the same load built from the kit's cells, because the project's own switched cells do not exist yet: sixteen sky130_fd_sc_hd__dfrtp_1, a dlclkp_1, buf_2, nor2_1 and inv_1 of the kit, the stated port loads, and a rail resistance calculated from the template's met1 rail width over the block's planned row length. Because the placement is not known yet, the stand-in puts the whole load on one VPWR rail of the planned floorplan, fed by that double row's two headers at the strap positions and daisy-chained as the block chains them. It leaves out the help of the other double rows' headers through the VPWR straps, so it is pessimistic. The rail is drawn as a ladder of eight segments over the 64.4 um row, each segment 8.05 um of one 0.48 um met1 rail (0.125 ohm a square), with two dfrtp_1 at the middle of each segment and the clock cells at the middle of the row. The bench wakes the domain through SLEEP, writes, and sleeps it again, so it also gives the wake time, the inrush current and the discharge time. It sets a provisional finger count. The finger count and instance count are then set again at build step 7 from the run on the routed block, never from the register alone, and the droop row stays pending until that run meets it. The header, the retention flop and every cell that these two benches instantiate are extracted with resistance (`parasitics = "rc"`), because diffusion contacts and li1 add 14 to 18% to a header's resistance.
+The retention bench drives the headers' SLEEP pin, not an ideal switch, and loads VPWR with the extracted switched domain (16 retention flip-flops and their write logic), never a current source. It sleeps for the longest interval, 0xFFFF lfo_clk cycles (2 s), because a latch on a 0 V rail keeps its data for about 1 ms at ss and up to 1 s at tt, and a shorter sleep would let a balloon on VPWR pass. The header bench loads VPWR with the routed block's whole switched netlist, extracted with its wiring: the compare register and its write logic, the buf_2 bus clock tree, 30 fF on each cmp_q port, and the resistance of the met1 VPWR rails between the headers and every cell. It writes 0x0000 and then 0xFFFF at the bus clock's highest rate, and droop_mv is VDDC minus the lowest VPWR at any cell's rail. Until the block is routed, at build step 3, the bench runs on a stand-in of the same load built from the kit's cells, because the project's own switched cells do not exist yet: sixteen sky130_fd_sc_hd__dfrtp_1, a dlclkp_1, buf_2, nor2_1 and inv_1 of the kit, the stated port loads, and a rail resistance calculated from the template's met1 rail width over the block's planned row length. Because the placement is not known yet, the stand-in puts the whole load on one VPWR rail of the planned floorplan, fed by that double row's two headers at the strap positions and daisy-chained as the block chains them. It leaves out the help of the other double rows' headers through the VPWR straps, so it is pessimistic. The rail is drawn as a ladder of eight segments over the 64.4 um row, each segment 8.05 um of one 0.48 um met1 rail (0.125 ohm a square), with two dfrtp_1 at the middle of each segment and the clock cells at the middle of the row. The bench wakes the domain through SLEEP, writes, and sleeps it again, so it also gives the wake time, the inrush current and the discharge time. It sets a provisional finger count. The finger count and instance count are then set again at build step 7 from the run on the routed block, never from the register alone, and the droop row stays pending until that run meets it. The header, the retention flop and every cell that these two benches instantiate are extracted with resistance (`parasitics = "rc"`), because diffusion contacts and li1 add 14 to 18% to a header's resistance. Signoff extracts the kit's cells with capacitance only, so `study/header/kit_rc.sh` reruns the header bench with Magic RC extractions of the kit cells beside it, and a 'tool:' row in `signoff/pending` holds the item open.
 
 Each fault that the specification names is a `[[fault]]` entry, added with the part that it tests. Each is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug.
 
@@ -181,6 +181,7 @@ CI must end within 60 minutes on a two-core machine. Budget, to be measured and 
 | horizontal met2 VDDC blocks met2 crossing rows | route crossings on met3 and met4; measure routability on the block |
 | signoff's logic check and a two-store retention model | describe the balloon in a statetable; where signoff cannot judge it, a 'tool:' row and the retention bench stand in |
 | a header wake-up surge dips VDDC | measure the VPWR ramp and the VDDC current at wake-up in the header bench |
+| pdngen places a header where its full-width VDDC tracks first cover the strap, which puts the column under the first strap past the core's left edge (`make pdn-smoke`) | place the headers under the straps in the block flow, or give the header's LEF a VDDC pin that only the strap's position satisfies, at build step 7 |
 | the VPWR straps that pdngen adds take met4 room beside the VDDC and VGND straps | keep block utilisation moderate, and check the straps' nets and the VDDC via stacks over every header in the block flow |
 | LECTOR settling tails slow the always-on counter | the carry chain at ss against the 30.5 us lfo_clk period, from the block's timing |
 | slow LECTOR edges cost short-circuit energy in the gates they drive | the study reports always-on energy a count beside leakage |
