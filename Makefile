@@ -88,6 +88,7 @@ pdn-smoke: $(PDN_SMOKE_HEADER_LEF)
 test: cells lib
 	time $(PYTHON_EXE) tests/test_template.py
 	time tclsh tests/test_study.tcl
+	time bash tests/test_header_study.sh
 	time $(MAKE) study-check
 	time tclsh tests/test_char.tcl
 	time tclsh tests/test_views.tcl

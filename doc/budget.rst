@@ -53,7 +53,9 @@ ran two workers. The run was green and took 10 min 11 s in all.
 The header adds about 90 s of characterisation on two workers, since each of
 its four arc sessions runs every transient until SLEEP_ACK and VPWR have
 settled (44 to 73 s a session), and its bench adds about a minute to the
-sign-off run.
+sign-off run. ``tests/test_header_study.sh`` adds about 10 s to the project
+tests (9.8 s with ``taskset -c 0,1`` on the tree of the change on commit
+bc35e33), which the table does not include yet.
 
 Outside CI, ``study/header/sweep.sh`` builds and simulates each finger count
 in about 45 to 85 s a corner, four variants at once on eight cores: the

@@ -104,7 +104,9 @@ and the off leakage by under 0.4%. The C-only kit cells are therefore the
 pessimistic case, and the finger count below stands. That run took 3 min
 48 s on eight cores, on the tree of this change on commit 0a24632. The
 header's own RC netlist from ``signoff extract`` holds the same 52.5 fF in
-all as its C-only extraction.
+all as its C-only extraction. ``study/header/kit_rc.sh --compare`` redoes the
+log checks and the table from the last run's folder (``--work``, by default
+``build/kit_rc``) without running anything again.
 
 Finger count
 ------------
@@ -221,7 +223,10 @@ header's peak current in the bench's write window. The bench gives the
 on-resistance as the drop across the first header over its current at that
 peak. The hand figure is one schematic finger's resistance at 5 mV, from a DC
 sweep, divided by 34. These runs were made on the tree of this change on
-commit 0a24632.
+commit 0a24632. The script writes the figures into
+``cells/uvhold_sc__header_34/figures.toml``, which the datasheet reads. To
+check a new run against that file without changing it, give another file with
+``--out``.
 
 .. list-table:: On-resistance of uvhold_sc__header_34
    :header-rows: 1
@@ -274,6 +279,16 @@ where its full-width VDDC tracks first cover the strap, so the column under
 the strap at x = 16.1 um starts 1.38 um past the core's left edge, and the
 check fails there. That placement is an item of build step 7 in
 ``signoff/pending``.
+
+Tests
+-----
+
+``tests/test_header_study.sh`` (part of ``make test``) runs the four study
+scripts in scratch copies of the project, with stand-in ``signoff``,
+``ngspice``, ``git`` and ``xschem`` commands first on the path that replay the
+logs in ``tests/cases/header_study``. It checks the figures, the sweep's row
+order and the RC comparison, and that a missing, garbled or failed run stops
+each script with a message. It takes about 10 s.
 
 The fault
 ---------

@@ -3,6 +3,7 @@
 
 set -euo pipefail
 
+started_in=$PWD
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cd "$root"
 
@@ -11,11 +12,30 @@ fail() {
     exit 1
 }
 
+usage() {
+    echo "usage: study/header/figures.sh [--out FILE]" >&2
+    exit 2
+}
+
+# Read the options
+# A relative --out is taken from the folder the script was started in, not the project root.
+out=
+while [ $# -gt 0 ]; do
+    case $1 in
+        --out) [ $# -ge 2 ] && [ -n "$2" ] || usage; out=$2; shift 2 ;;
+        *) usage ;;
+    esac
+done
+if [ -n "$out" ] && [[ $out != /* ]]; then
+    out=$started_in/$out
+fi
+
 # Find the header, whose name carries its finger count
 headers=(cells/uvhold_sc__header_*/)
 [ ${#headers[@]} = 1 ] && [ -d "${headers[0]}" ] || fail "expected one cells/uvhold_sc__header_* folder, found ${#headers[@]}"
 cell=$(basename "${headers[0]}")
-out=cells/$cell/figures.toml
+[ -n "$out" ] || out=cells/$cell/figures.toml
+[ -d "$(dirname "$out")" ] || fail "no folder for $out"
 config=signoff/uvhold.toml
 corners=(tt_025C_1v80 ss_100C_1v60)
 bench_figures=(droop_mv off_leakage_na wake_ns inrush_ma discharge_us ron_ohm header_peak_ma)
@@ -34,7 +54,7 @@ fi
 # Read one figure from a log, or fail
 figure() {
     local name=$1 log=$2 value
-    value=$(sed -nE "s/^$name = ([-+0-9.eE]+)$/\1/p" "$log" | tail -1)
+    value=$(sed -nE "s/^$name = ([-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?)$/\1/p" "$log" | tail -1)
     [ -n "$value" ] || fail "no '$name = number' line in $log"
     echo "$value"
 }
@@ -73,6 +93,13 @@ for corner in "${corners[@]}"; do
     line=$(grep -E "^$corner " "build/figures_ron_$corner.txt") || fail "no $corner line in build/figures_ron_$corner.txt"
     value[dc_ron_ohm,$corner]=$(awk '{ print $2 }' <<< "$line")
     value[hand_ron_ohm,$corner]=$(awk '{ print $4 }' <<< "$line")
+
+    # Check that both resistances are positive numbers
+    for name in dc_ron_ohm hand_ron_ohm; do
+        number=${value[$name,$corner]}
+        [[ $number =~ ^[0-9]+([.][0-9]+)?$ ]] && awk -v number="$number" 'BEGIN { exit !(number > 0) }' \
+            || fail "garbled $corner line in build/figures_ron_$corner.txt: $line"
+    done
 done
 
 # Write the figures file

@@ -3,6 +3,7 @@
 
 set -euo pipefail
 
+started_in=$PWD
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cd "$root"
 
@@ -11,13 +12,86 @@ fail() {
     exit 1
 }
 
+usage() {
+    echo "usage: study/header/kit_rc.sh [--work DIR] [--compare]" >&2
+    exit 2
+}
+
 config=signoff/uvhold.toml
 bench=benches/header.sp
 corners=(tt_025C_1v80 ss_100C_1v60)
 cells=(sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__buf_2)
 figures=(droop_mv off_leakage_na wake_ns inrush_ma discharge_us ron_ohm header_peak_ma)
-work=build/kit_rc
+work=
+compare_only=0
 start=$SECONDS
+
+# Read the options
+# --compare redoes only the log checks and the table, from an earlier run's work folder.
+# A relative --work is taken from the folder the script was started in, not the project root.
+while [ $# -gt 0 ]; do
+    case $1 in
+        --work) [ $# -ge 2 ] && [ -n "$2" ] || usage; work=$2; shift 2 ;;
+        --compare) compare_only=1; shift ;;
+        *) usage ;;
+    esac
+done
+if [ -z "$work" ]; then
+    work=build/kit_rc
+elif [[ $work != /* ]]; then
+    work=$started_in/$work
+fi
+
+# Read one figure from a log, or fail
+figure() {
+    local name=$1 log=$2 value
+    value=$(sed -nE "s/^$name = ([-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?)$/\1/p" "$log" | tail -1)
+    [ -n "$value" ] || fail "no '$name = number' line in $log"
+    echo "$value"
+}
+
+# Check the RC runs' logs and compare their figures with signoff's
+compare() {
+    local corner variant copy errors name base rc lumped
+    rm -f "$work/table.txt" "$work/table.txt.part"
+
+    # Check the logs for errors, with signoff's patterns
+    for corner in "${corners[@]}"; do
+        for variant in rc lumped; do
+            copy=$work/${variant}_$corner
+            [ -f "$copy/run.log" ] || fail "no run log $copy/run.log"
+            errors=$(grep -E '^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit' "$copy/run.log" | grep -vE '^\s*(Error|ERROR)\s*=' | head -5 || true)
+            [ -z "$errors" ] || fail "errors in $copy/run.log: $errors"
+        done
+    done
+
+    # Compare the figures
+    {
+        printf '%-13s %-15s %14s %14s %9s %14s %9s\n' corner figure "signoff (C)" "RC kit" "change" "RC, C-only" "change"
+        for corner in "${corners[@]}"; do
+            for name in "${figures[@]}"; do
+                base=$(figure "$name" "$work/signoff_$corner/spec/header/$corner/run.log")
+                rc=$(figure "$name" "$work/rc_$corner/run.log")
+                lumped=$(figure "$name" "$work/lumped_$corner/run.log")
+                awk -v corner="$corner" -v name="$name" -v base="$base" -v rc="$rc" -v lumped="$lumped" 'BEGIN {
+                    if (base == 0) { print "kit_rc: error: signoff gives " name " = 0 at " corner > "/dev/stderr"; exit 1 }
+                    printf "%-13s %-15s %14.6g %14.6g %8.2f%% %14.6g %8.2f%%\n", corner, name, base, rc,
+                        100 * (rc - base) / (base < 0 ? -base : base), lumped, 100 * (lumped - base) / (base < 0 ? -base : base)
+                }' || fail "could not compare $name at $corner"
+            done
+        done
+    } > "$work/table.txt.part"
+    mv "$work/table.txt.part" "$work/table.txt"
+    cat "$work/table.txt"
+    echo "kit_rc: table in $work/table.txt, $((SECONDS - start)) s"
+}
+
+# Compare an earlier run alone
+if [ $compare_only = 1 ]; then
+    [ -d "$work" ] || fail "no work folder $work"
+    compare
+    exit 0
+fi
 
 # Check the tools and the kit
 for tool in signoff magic ngspice stdbuf awk; do
@@ -61,7 +135,7 @@ for corner in "${corners[@]}"; do
     init=$work/signoff_$corner/spice/.spiceinit
     [ -f "$init" ] || fail "no $init"
     grep -qx "set num_threads=1" "$init" || fail "$init does not set num_threads=1"
-    references+=("$(pwd)/$run/cells.spice")
+    references+=("$(cd "$run" && pwd)/cells.spice")
 done
 
 # Extract the kit cells with resistance
@@ -142,36 +216,5 @@ for k in "${!pids[@]}"; do
 done
 [ $failed = 0 ] || fail "an ngspice run failed"
 
-# Check the logs for errors, with signoff's patterns
-for copy in "${runs[@]}"; do
-    errors=$(grep -E '^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit' "$copy/run.log" | grep -vE '^\s*(Error|ERROR)\s*=' | head -5 || true)
-    [ -z "$errors" ] || fail "errors in $copy/run.log: $errors"
-done
-
-# Read one figure from a log, or fail
-figure() {
-    local name=$1 log=$2 value
-    value=$(sed -nE "s/^$name = ([-+0-9.eE]+)$/\1/p" "$log" | tail -1)
-    [ -n "$value" ] || fail "no '$name = number' line in $log"
-    echo "$value"
-}
-
-# Compare the figures
-{
-    printf '%-13s %-15s %14s %14s %9s %14s %9s\n' corner figure "signoff (C)" "RC kit" "change" "RC, C-only" "change"
-    for corner in "${corners[@]}"; do
-        for name in "${figures[@]}"; do
-            base=$(figure "$name" "$work/signoff_$corner/spec/header/$corner/run.log")
-            rc=$(figure "$name" "$work/rc_$corner/run.log")
-            lumped=$(figure "$name" "$work/lumped_$corner/run.log")
-            awk -v corner="$corner" -v name="$name" -v base="$base" -v rc="$rc" -v lumped="$lumped" 'BEGIN {
-                if (base == 0) { print "kit_rc: error: signoff gives " name " = 0 at " corner > "/dev/stderr"; exit 1 }
-                printf "%-13s %-15s %14.6g %14.6g %8.2f%% %14.6g %8.2f%%\n", corner, name, base, rc,
-                    100 * (rc - base) / (base < 0 ? -base : base), lumped, 100 * (lumped - base) / (base < 0 ? -base : base)
-            }' || fail "could not compare $name at $corner"
-        done
-    done
-} > "$work/table.txt.part"
-mv "$work/table.txt.part" "$work/table.txt"
-cat "$work/table.txt"
-echo "kit_rc: table in $work/table.txt, $((SECONDS - start)) s"
+# Check the logs and write the table
+compare

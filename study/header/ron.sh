@@ -76,7 +76,7 @@ deck_for() {
 # Read one figure from a log, or fail
 figure() {
     local name=$1 log=$2 value
-    value=$(sed -nE "s/^$name = ([-+0-9.eE]+)$/\1/p" "$log" | tail -1)
+    value=$(sed -nE "s/^$name = ([-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?)$/\1/p" "$log" | tail -1)
     [ -n "$value" ] || fail "no '$name = number' line in $log"
     echo "$value"
 }

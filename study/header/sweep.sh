@@ -124,7 +124,7 @@ read_figures() {
     local log=$1 name value values=()
     [ -f "$log" ] || return 1
     for name in "${figures[@]}"; do
-        value=$(sed -nE "s/^$name = ([-+0-9.eE]+)$/\1/p" "$log" | tail -1)
+        value=$(sed -nE "s/^$name = ([-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?)$/\1/p" "$log" | tail -1)
         [ -n "$value" ] || return 1
         values+=("$value")
     done
