@@ -118,8 +118,8 @@ echo "figures.sh"
 
 # Give the figures run good bench and on-resistance logs
 good_figures() {
-    can_corners signoff figures_ "bench_tt_025C_1v80.log" "bench_ss_100C_1v60.log"
-    can_corners ngspice "" "ron_tt_025C_1v80.log" "ron_ss_100C_1v60.log"
+    can_corners signoff figures_ "bench_tt_025C_1v80.txt" "bench_ss_100C_1v60.txt"
+    can_corners ngspice "" "ron_tt_025C_1v80.txt" "ron_ss_100C_1v60.txt"
 }
 
 # Check good logs on a committed tree
@@ -154,7 +154,7 @@ figures_changed_tree
 figures_missing_figure() {
     new_box figures_missing_figure || return
     good_figures
-    ln -sf "$cases/bench_tt_no_wake.log" "$box/canned/signoff/figures_tt_025C_1v80.log"
+    ln -sf "$cases/bench_tt_no_wake.txt" "$box/canned/signoff/figures_tt_025C_1v80.log"
     run bash study/header/figures.sh --out out/figures.toml
     expect_failure figures_missing_figure \
         "no 'wake_ns = number' line in build/signoff/figures_tt_025C_1v80/spec/header/tt_025C_1v80/run.log" \
@@ -173,8 +173,8 @@ figures_garbled() {
     expect_failure "$name" "no 'droop_mv = number' line" "$detail"
     expect_no_output "${name}_output" "$box/out/figures.toml"
 }
-figures_garbled figures_garbled_letter bench_tt_droop_letter.log "droop_mv = 3.9x"
-figures_garbled figures_garbled_two_points bench_tt_droop_two_points.log "droop_mv = 39.65.2"
+figures_garbled figures_garbled_letter bench_tt_droop_letter.txt "droop_mv = 3.9x"
+figures_garbled figures_garbled_two_points bench_tt_droop_two_points.txt "droop_mv = 39.65.2"
 
 # Leave out the ss run log
 figures_missing_log() {
@@ -248,7 +248,7 @@ echo "ron.sh"
 # Check good logs at a given load
 ron_good() {
     new_box ron_good || return
-    can_corners ngspice "" "ron_tt_025C_1v80.log" "ron_ss_100C_1v60.log"
+    can_corners ngspice "" "ron_tt_025C_1v80.txt" "ron_ss_100C_1v60.txt"
     run bash study/header/ron.sh --load 0.583669m
     tail -3 "$box/stdout" > "$box/table.txt"
     if [ $status != 0 ]; then
@@ -266,22 +266,22 @@ ron_good
 ron_bad() {
     local name=$1 file=$2 text=$3 detail=$4
     new_box "$name" || return
-    can_corners ngspice "" "ron_tt_025C_1v80.log" "$file"
+    can_corners ngspice "" "ron_tt_025C_1v80.txt" "$file"
     run bash study/header/ron.sh
     expect_failure "$name" "$text" "$detail"
 }
-ron_bad ron_error_line ron_ss_error.log "ss_100C_1v60: ngspice reported an error" "Error line in the ss log"
-ron_bad ron_missing_figure ron_ss_no_headroom.log "no 'headroom = number' line in build/study/header/ron/ss_100C_1v60/ron.log" \
+ron_bad ron_error_line ron_ss_error.txt "ss_100C_1v60: ngspice reported an error" "Error line in the ss log"
+ron_bad ron_missing_figure ron_ss_no_headroom.txt "no 'headroom = number' line in build/study/header/ron/ss_100C_1v60/ron.log" \
     "ss log without headroom"
-ron_bad ron_garbled_figure ron_ss_garbled.log "no 'ron_ohm = number' line in build/study/header/ron/ss_100C_1v60/ron.log" \
+ron_bad ron_garbled_figure ron_ss_garbled.txt "no 'ron_ohm = number' line in build/study/header/ron/ss_100C_1v60/ron.log" \
     "ron_ohm = 5.0.01e+01 at ss"
-ron_bad ron_zero ron_ss_zero.log "ss_100C_1v60: a resistance is not positive" "ron_ohm = 0 at ss"
-ron_bad ron_negative_finger ron_ss_negative_finger.log "ss_100C_1v60: a resistance is not positive" "negative finger resistance at ss"
+ron_bad ron_zero ron_ss_zero.txt "ss_100C_1v60: a resistance is not positive" "ron_ohm = 0 at ss"
+ron_bad ron_negative_finger ron_ss_negative_finger.txt "ss_100C_1v60: a resistance is not positive" "negative finger resistance at ss"
 
 # Fail ngspice at ss
 ron_ngspice_failed() {
     new_box ron_ngspice_failed || return
-    can ngspice tt_025C_1v80 ron_tt_025C_1v80.log
+    can ngspice tt_025C_1v80 ron_tt_025C_1v80.txt
     echo "Error: ngspice stopped" > "$box/canned/ngspice/ss_100C_1v60.fail"
     run bash study/header/ron.sh
     expect_failure ron_ngspice_failed "ss_100C_1v60: ngspice failed, see build/study/header/ron/ss_100C_1v60/ron.log" \
@@ -293,7 +293,7 @@ ron_ngspice_failed
 ron_load() {
     local name=$1 load=$2 text=$3
     new_box "$name" || return
-    can_corners ngspice "" "ron_tt_025C_1v80.log" "ron_ss_100C_1v60.log"
+    can_corners ngspice "" "ron_tt_025C_1v80.txt" "ron_ss_100C_1v60.txt"
     run bash study/header/ron.sh --load "$load"
     expect_failure "$name" "$text" "--load '$load'"
 }
@@ -320,7 +320,7 @@ good_sweep() {
     local slow=$1 delay=$2 fingers corner
     for fingers in 36 48; do
         for corner in tt_025C_1v80 ss_100C_1v60; do
-            can signoff "uvhold_sc__header_$fingers.$corner" "sweep_${fingers}_$corner.log"
+            can signoff "uvhold_sc__header_$fingers.$corner" "sweep_${fingers}_$corner.txt"
         done
     done
     echo "$delay" > "$box/canned/signoff/uvhold_sc__header_$slow.tt_025C_1v80.delay"
@@ -357,7 +357,7 @@ sweep_failed_variant() {
     case $name in
         sweep_failed_signoff) echo "signoff: error: ngspice failed in header at tt_025C_1v80" \
             > "$box/canned/signoff/uvhold_sc__header_48.tt_025C_1v80.fail" ;;
-        sweep_garbled_figure) can signoff uvhold_sc__header_48.tt_025C_1v80 bench_tt_droop_two_points.log ;;
+        sweep_garbled_figure) can signoff uvhold_sc__header_48.tt_025C_1v80 bench_tt_droop_two_points.txt ;;
     esac
     run bash study/header/sweep.sh --schematic 36 48
     expect_failure "$name" "N=48 failed, see build/header_sweep/48.log" "$detail"
@@ -386,7 +386,7 @@ kit_logs() {
 kit_good() {
     local name=$1 base=$2 rc=$3 expected=$4 line=$5 detail=$6
     new_box "$name" || return
-    kit_logs "$base" "$rc" kit_lumped_CORNER.log
+    kit_logs "$base" "$rc" kit_lumped_CORNER.txt
     run bash study/header/kit_rc.sh --work kit --compare
     if [ $status != 0 ]; then
         check "$name" 0 "exited $status: '$(said)'"
@@ -397,14 +397,14 @@ kit_good() {
     got=$(grep -E '^tt_025C_1v80 +droop_mv ' "$box/kit/table.txt" | awk '{ print $5 }')
     check "${name}_sign" "$([ "$got" = "$line" ] && echo 1 || echo 0)" "$detail gives $got for the tt droop, wanted $line"
 }
-kit_good kit_rc_smaller bench_CORNER.log kit_rc_CORNER.log kit_table.txt -8.52% "RC droop below signoff's"
-kit_good kit_rc_larger kit_rc_CORNER.log bench_CORNER.log kit_table_swapped.txt 9.32% "RC droop above signoff's"
+kit_good kit_rc_smaller bench_CORNER.txt kit_rc_CORNER.txt kit_table.txt -8.52% "RC droop below signoff's"
+kit_good kit_rc_larger kit_rc_CORNER.txt bench_CORNER.txt kit_table_swapped.txt 9.32% "RC droop above signoff's"
 
 # Spoil one log
 kit_bad() {
     local name=$1 which=$2 file=$3 text=$4 detail=$5
     new_box "$name" || return
-    kit_logs bench_CORNER.log kit_rc_CORNER.log kit_lumped_CORNER.log
+    kit_logs bench_CORNER.txt kit_rc_CORNER.txt kit_lumped_CORNER.txt
     if [ "$file" = none ]; then
         rm "$box/kit/$which"
     else
@@ -414,17 +414,17 @@ kit_bad() {
     expect_failure "$name" "${text//WORK/$box/kit}" "$detail"
     check "${name}_no_table" "$([ ! -e "$box/kit/table.txt" ] && echo 1 || echo 0)" "no table.txt left"
 }
-kit_bad kit_signoff_missing signoff_tt_025C_1v80/spec/header/tt_025C_1v80/run.log bench_tt_no_wake.log \
+kit_bad kit_signoff_missing signoff_tt_025C_1v80/spec/header/tt_025C_1v80/run.log bench_tt_no_wake.txt \
     "no 'wake_ns = number' line in WORK/signoff_tt_025C_1v80/spec/header/tt_025C_1v80/run.log" "signoff log without wake_ns"
-kit_bad kit_rc_missing rc_tt_025C_1v80/run.log kit_rc_tt_no_ron.log \
+kit_bad kit_rc_missing rc_tt_025C_1v80/run.log kit_rc_tt_no_ron.txt \
     "no 'ron_ohm = number' line in WORK/rc_tt_025C_1v80/run.log" "RC log without ron_ohm"
-kit_bad kit_rc_garbled rc_tt_025C_1v80/run.log bench_tt_droop_two_points.log \
+kit_bad kit_rc_garbled rc_tt_025C_1v80/run.log bench_tt_droop_two_points.txt \
     "no 'droop_mv = number' line in WORK/rc_tt_025C_1v80/run.log" "RC log with droop_mv = 39.65.2"
 kit_bad kit_rc_no_log rc_ss_100C_1v60/run.log none \
     "no run log WORK/rc_ss_100C_1v60/run.log" "RC run at ss without a log"
-kit_bad kit_signoff_zero signoff_ss_100C_1v60/spec/header/ss_100C_1v60/run.log bench_ss_zero_droop.log \
+kit_bad kit_signoff_zero signoff_ss_100C_1v60/spec/header/ss_100C_1v60/run.log bench_ss_zero_droop.txt \
     "signoff gives droop_mv = 0 at ss_100C_1v60" "signoff droop of 0 at ss"
-kit_bad kit_error_line lumped_ss_100C_1v60/run.log kit_lumped_ss_error.log \
+kit_bad kit_error_line lumped_ss_100C_1v60/run.log kit_lumped_ss_error.txt \
     "errors in WORK/lumped_ss_100C_1v60/run.log" "Error line in the ss C-only log"
 
 # Point the comparison at a missing work folder
