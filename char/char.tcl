@@ -602,12 +602,5 @@ proc char::main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {char::main $argv} message options]} {
-        if {[dict get $options -errorcode] eq "CHAR"} {
-            puts stderr "char: error: $message"
-        } else {
-            puts stderr "char: internal error: $::errorInfo"
-        }
-        exit 1
-    }
+    char::command char char::main $argv
 }

@@ -721,12 +721,5 @@ proc char::datasheet::main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {char::datasheet::main $argv} message options]} {
-        if {[dict get $options -errorcode] eq "CHAR"} {
-            puts stderr "datasheet: error: $message"
-        } else {
-            puts stderr "datasheet: internal error: $::errorInfo"
-        }
-        exit 1
-    }
+    char::command datasheet char::datasheet::main $argv
 }

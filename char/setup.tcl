@@ -28,6 +28,18 @@ proc char::fail {message} {
     return -code error -errorcode {CHAR} $message
 }
 
+# Run a command's main on its arguments, and stop with its error in one line
+proc char::command {prefix main arguments} {
+    if {[catch {$main $arguments} message options]} {
+        if {[dict get $options -errorcode] eq "CHAR"} {
+            puts stderr "$prefix: error: $message"
+        } else {
+            puts stderr "$prefix: internal error: [dict get $options -errorinfo]"
+        }
+        exit 1
+    }
+}
+
 # Read a whole file
 proc char::slurp {path} {
     if {![file readable $path]} {

@@ -429,12 +429,5 @@ proc char::verilog::main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {char::verilog::main $argv} message options]} {
-        if {[dict get $options -errorcode] eq "CHAR"} {
-            puts stderr "verilog: error: $message"
-        } else {
-            puts stderr "verilog: internal error: $::errorInfo"
-        }
-        exit 1
-    }
+    char::command verilog char::verilog::main $argv
 }

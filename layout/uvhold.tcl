@@ -74,6 +74,19 @@ proc uv::pin {name column row direction} {
         [expr {$x + $half}] [expr {$y + $half}] signal $direction
 }
 
+# Paint a rail across the cell at height Y: met1 over li1, with mcons between
+proc uv::rail {y} {
+    variable width
+    set rail [expr {$template::rail_width / 2.0}]
+    set li [expr {$template::rail_li_width / 2.0}]
+    set mcon [expr {$template::mcon_size / 2.0}]
+    uv::paint metal1 0 [expr {$y - $rail}] $width [expr {$y + $rail}]
+    uv::paint locali 0 [expr {$y - $li}] $width [expr {$y + $li}]
+    for {set x $template::vtrack_first} {$x < $width} {set x [expr {$x + $template::mcon_pitch}]} {
+        uv::paint viali [expr {$x - $mcon}] [expr {$y - $mcon}] [expr {$x + $mcon}] [expr {$y + $mcon}]
+    }
+}
+
 # Open cell NAME of SITES sites on a site of HEIGHT, named SITE_NAME
 proc uv::open {name sites row_height site_name} {
     variable cell
@@ -107,17 +120,10 @@ proc uv::start {name sites {implants row}} {
 proc uv::frame {implants} {
     variable width
     set height $template::site_height
-    set rail [expr {$template::rail_width / 2.0}]
-    set li [expr {$template::rail_li_width / 2.0}]
-    set mcon [expr {$template::mcon_size / 2.0}]
 
     # Paint rails on met1 and li1
     foreach y [list 0.0 $height] {
-        uv::paint metal1 0 [expr {$y - $rail}] $width [expr {$y + $rail}]
-        uv::paint locali 0 [expr {$y - $li}] $width [expr {$y + $li}]
-        for {set x $template::vtrack_first} {$x < $width} {set x [expr {$x + $template::mcon_pitch}]} {
-            uv::paint viali [expr {$x - $mcon}] [expr {$y - $mcon}] [expr {$x + $mcon}] [expr {$y + $mcon}]
-        }
+        uv::rail $y
     }
 
     # Paint the VDDC track on met2
@@ -171,17 +177,10 @@ proc uv::frame_double {} {
     variable width
     set row $template::site_height
     set top $template::site2_height
-    set rail [expr {$template::rail_width / 2.0}]
-    set li [expr {$template::rail_li_width / 2.0}]
-    set mcon [expr {$template::mcon_size / 2.0}]
 
     # Paint the rails on met1 and li1
     foreach y [list 0.0 $row $top] {
-        uv::paint metal1 0 [expr {$y - $rail}] $width [expr {$y + $rail}]
-        uv::paint locali 0 [expr {$y - $li}] $width [expr {$y + $li}]
-        for {set x $template::vtrack_first} {$x < $width} {set x [expr {$x + $template::mcon_pitch}]} {
-            uv::paint viali [expr {$x - $mcon}] [expr {$y - $mcon}] [expr {$x + $mcon}] [expr {$y + $mcon}]
-        }
+        uv::rail $y
     }
 
     # Paint the VDDC tracks on met2

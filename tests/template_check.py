@@ -201,6 +201,18 @@ class Cell:
             expected.insert(box)
         self.exact(check, self.layers[check], expected)
 
+    def report_well(self, nwell, missing, stray_words, stray, expected):
+        """Report the n-well check from what it lacks and what lies where it must not."""
+        notes = []
+        if not missing.is_empty():
+            notes.append(f"missing {self.span(missing.bbox())}")
+        if not stray.is_empty():
+            notes.append(f"{stray_words} {self.span(stray.bbox())}")
+        if notes:
+            self.report("nwell", False, f"measured {self.shapes(nwell)}, {expected} ({'; '.join(notes)})")
+        else:
+            self.report("nwell", True, self.shapes(nwell))
+
     def band(self, y, half):
         return db.Box(0, y - half, self.width, y + half)
 
@@ -313,16 +325,8 @@ class Cell:
         extent = nwell.bbox()
         if not nwell.is_empty() and extent.bottom < bottom:
             below = nwell & db.Region(db.Box(extent.left, extent.bottom, extent.right, bottom))
-        notes = []
-        if not missing.is_empty():
-            notes.append(f"missing {self.span(missing.bbox())}")
-        if not below.is_empty():
-            notes.append(f"below the edge {self.span(below.bbox())}")
         expected = f"expected {self.shapes(cover)} covered and nothing below y {self.um(bottom)} um"
-        if notes:
-            self.report("nwell", False, f"measured {self.shapes(nwell)}, {expected} ({'; '.join(notes)})")
-        else:
-            self.report("nwell", True, self.shapes(nwell))
+        self.report_well(nwell, missing, "below the edge", below, expected)
 
     def check_implants(self):
         units = self.units
@@ -401,16 +405,8 @@ class Cell:
         # Check the well covers the middle and nothing of it lies past either edge
         missing = cover - nwell
         outside = nwell - db.Region(db.Box(nwell.bbox().left, low, nwell.bbox().right, high))
-        notes = []
-        if not missing.is_empty():
-            notes.append(f"missing {self.span(missing.bbox())}")
-        if not outside.is_empty():
-            notes.append(f"past the edges {self.span(outside.bbox())}")
         expected = f"expected {self.shapes(cover)} covered and nothing outside y {self.um(low)}..{self.um(high)} um"
-        if notes:
-            self.report("nwell", False, f"measured {self.shapes(nwell)}, {expected} ({'; '.join(notes)})")
-        else:
-            self.report("nwell", True, self.shapes(nwell))
+        self.report_well(nwell, missing, "past the edges", outside, expected)
 
     def check_implants_double(self):
         units = self.units
