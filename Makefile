@@ -40,7 +40,7 @@ lib: cells $(CHAR)/views.done
 $(CHAR)/views.done: $(wildcard char/*.tcl) $(GDS) $(LEF) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(CONFIG) signoff/uvhold.limits.toml
 	rm -f $@
 	tclsh char/char.tcl char/uvhold.tcl
-	tclsh char/verilog.tcl $(CHAR)/lib/uvhold_sc__tt_025C_1v80.lib build/views/verilog
+	tclsh char/verilog.tcl $(CHAR)/lib/uvhold_sc__tt_025C_1v80.lib build/views/verilog char/uvhold.tcl
 	tclsh char/datasheet.tcl char/uvhold.tcl $(BUILT_LIBS) build/views/datasheet
 	touch $@
 
@@ -49,15 +49,19 @@ kit-reference:
 	tclsh char/char.tcl char/kit_reference.tcl
 	signoff run signoff/kit_reference.toml
 
-# Copy rebuilt views over the committed ones
+# Copy rebuilt views over the committed ones. Copy a datasheet only for a cell
+# of the built Liberty, since a cell under models in char/uvhold.tcl has none
+# until it is characterised, and let any other missing file stop the copy.
 views: cells lib
 	cp build/lef/*.lef lef/
 	cp $(BUILT_LIBS) lib/
 	cp $(CHAR)/steps.toml signoff/uvhold.steps.toml
-	for cell in $(CELLS); do \
+	set -e; for cell in $(CELLS); do \
 		cp build/cells/$$cell/$$cell.spice cells/$$cell/; \
 		cp build/views/verilog/$$cell/$$cell.v cells/$$cell/; \
-		cp build/views/datasheet/$$cell/$$cell.md cells/$$cell/; \
+		if grep -q "cell (\"$$cell\")" $(CHAR)/lib/uvhold_sc__tt_025C_1v80.lib; then \
+			cp build/views/datasheet/$$cell/$$cell.md cells/$$cell/; \
+		fi; \
 	done
 
 extract: cells
@@ -89,6 +93,7 @@ test: cells lib
 	time $(PYTHON_EXE) tests/test_template.py
 	time tclsh tests/test_study.tcl
 	time bash tests/test_header_study.sh
+	time bash tests/test_benches.sh
 	time $(MAKE) study-check
 	time tclsh tests/test_char.tcl
 	time tclsh tests/test_views.tcl

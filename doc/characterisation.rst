@@ -209,12 +209,20 @@ files. The study of the LECTOR gates over the kit's corners is build step 5.
 Views from Liberty
 ------------------
 
-``tclsh char/verilog.tcl TT_LIB OUT_DIR`` writes a model for every cell of the
+``tclsh char/verilog.tcl TT_LIB OUT_DIR [SETUP]`` writes a model for every cell of the
 Liberty file. Its specify block takes each arc's cell_rise and cell_fall at
 the third slew and third load of the cell's own grid, so the model and the
 Liberty file cannot differ. ``FUNCTIONAL`` leaves the specify block out, and
 ``USE_POWER_PINS`` makes the model power-aware: a switched cell drives X
 unless VPWR is 1 and VGND is 0, and an always-on cell follows VDDC alone.
+
+Given the setup file, the generator also writes a model for each cell under
+``models`` there, a cell that has a layout but no Liberty yet. The retention
+flip-flop is such a cell until its sequential characterisation. Its model has
+no specify block, and it drives X into the master, the slave and Q after a
+CLK pulse shorter than the setup's ``min_pulse_ns``, because Icarus does not
+run ``$width``. ``doc/retention.rst`` describes its save and restore
+behaviour.
 
 ``tclsh char/datasheet.tcl SETUP TT_LIB SS_LIB OUT_DIR`` writes each cell's
 one-page datasheet, ``cells/NAME/NAME.md``, from both Liberty files.

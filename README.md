@@ -2,7 +2,7 @@
 
 uvhold is a SKY130 standard-cell library for the sleep controller of a battery sensor node, and the controller block that proves it. The controller is always on: it counts ticks of the low-frequency oscillator while the rest of the node sleeps, keeps a 16-bit compare value through power-down, and drives the header switch that cuts the sleep domain. Every cell is built from source: an xschem schematic, a Magic layout painted by Tcl procedures, and the views written from those two.
 
-The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, the cell template is described in `doc/template.rst`, the characteriser in `doc/characterisation.rst`, and the header switch and its finger count in `doc/header.rst`. Each cell's datasheet is `cells/NAME/NAME.md`.
+The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, the cell template is described in `doc/template.rst`, the characteriser in `doc/characterisation.rst`, the header switch and its finger count in `doc/header.rst`, and the retention flip-flop in `doc/retention.rst`. Each characterised cell's datasheet is `cells/NAME/NAME.md`; the retention flip-flop gets one with its sequential characterisation.
 
 ## Cells
 
@@ -13,8 +13,9 @@ The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, 
 | uvhold_sc__inv_1 | switched (VPWR) | 3 | 5.630 | Y = !A |
 | uvhold_sc__lector_inv_1 | always-on (VDDC) | 6 | 11.261 | Y = !A, LECTOR low-leakage form |
 | uvhold_sc__header_34 | VDDC to VPWR | 40, on `uvhold_site_2x` | 150.144 | power switch, 34 fingers, VPWR off and discharged while SLEEP is high |
+| uvhold_sc__retention_dff_1 | switched (VPWR), balloon on VDDC | 35 | 65.688 | Q takes D at the rising edge of CLK; SAVE and RESTORE keep the value through sleep |
 
-The areas are the `area_um2` figures that `signoff run signoff/uvhold.toml` printed, on 19 December 2026 in the CI run of the commit that added this sentence, and for the header on 20 December 2026 on the tree of the commit that added it. Cells not yet built are listed in `signoff/pending`.
+The areas are the `area_um2` figures that `signoff run signoff/uvhold.toml` printed, on 19 December 2026 in the CI run of the commit that added this sentence, for the header on 20 December 2026 on the tree of the commit that added it, and for the retention flip-flop on 20 December 2026 in `signoff run signoff/uvhold.toml --only drc,abutment,lvs,pex,lef,original` on the tree of the commit that added it. Cells not yet built are listed in `signoff/pending`.
 
 ## Tools
 

@@ -60,7 +60,7 @@ A LECTOR gate places two cross-driven leakage-control transistors between its pu
 
 A LECTOR output falls within about a nanosecond, several times slower than the plain gate because LT2 is long and in series, and rises slowly. While it rises, node b follows it through LT2 only up to about VDD - Vtn(LT2), which leaves the hvt LT1 near its threshold, so the last part of the swing runs on subthreshold current. With kit inv_1 sizes and 5 fF the output reaches 50% in about 0.5 ns but 90% only after about 0.4 us at tt. The output still reaches the full rail, and the always-on logic runs at 32.768 kHz, so this is acceptable there, but it sets three rules. LECTOR outputs never drive a clock, reset, SAVE, RESTORE, SLEEP or the isolation enable, which come from flip-flops or aon_clkbuf cells. LECTOR cells get their logic step and max_transition from the tt 90% settling time at the largest load. The LT sizes (LT1 width, LT2 length) are chosen by measuring that settling time against leakage, and the study reports the choice.
 
-The retention flip-flop is a master-slave flip-flop on VPWR with a balloon latch on VDDC. CLK drives one local inverter no larger than 0.42/0.64 um, whose output and a second inverter drive the master and slave gates and nothing else, so CLK's load stays below the kit dfrtp_1's. SAVE copies the slave into the balloon. RESTORE drives the balloon value back into the slave while CLK is held low, and the balloon's own inverters, SAVE and RESTORE buffers sit on VDDC. The datasheet states that CLK must be low from SAVE until RESTORE has fallen. With SAVE and RESTORE low the balloon is isolated from the slave, so a collapsing VPWR cannot reach it. The flop has no reset, because the compare register is loaded by software before its first use and a reset would have to spare the balloon.
+The retention flip-flop is a master-slave flip-flop on VPWR with a balloon latch on VDDC. CLK drives one local inverter no larger than 0.42/0.64 um, whose output and a second inverter drive the master and slave gates and nothing else, so CLK's load stays below the kit dfrtp_1's. The master and slave hold through clocked feedback inverters, so no write is a ratioed fight. SAVE copies the slave into the balloon through a transmission gate while the balloon's own feedback is cut off. RESTORE drives the balloon value back into the slave through a second transmission gate while CLK is held low, and the slave's feedback inverter carries a series pair gated by RESTORE, so it lets go during the restore. The balloon's own inverters, SAVE and RESTORE buffers sit on VDDC. The cell has 42 transistors. The datasheet states that CLK must be low from SAVE until RESTORE has fallen. With SAVE and RESTORE low the balloon is isolated from the slave, so a collapsing VPWR cannot reach it. The flop has no reset, because the compare register is loaded by software before its first use and a reset would have to spare the balloon.
 
 The header is drawn two rows high on `uvhold_site_2x`, as the kit draws its own double-height cells: VGND on both long edges, VPWR in the middle, and one n-well over the middle with a VDDC track on each side of the VPWR rail. It fills a double row, which OpenROAD's switch insertion needs (PDN-0223), and it meets the single rows as an R0 row under a flipped one. It holds pfet_01v8_hvt fingers with source on VDDC and drain on VPWR, each running through the whole n-well under the VPWR rail, and one nfet_01v8 from VPWR to VGND. Two inverters on VDDC buffer the SLEEP pin onto one net that drives every finger gate, the discharge device's gate and the acknowledge output, SLEEP_ACK, so headers can be chained. SLEEP high turns the fingers off and the discharge device on. VPWR and VPB are each one piece. The two VDDC tracks are joined by met2 inside the cell. VGND and VNB are in two pieces, one at each edge, which the rows join as they join every cell's rails. The finger count is one parameter of the layout script. The finger count and the number of instances are set by the droop row below, measured as a transient: at each bus_clk edge the switched domain draws a peak several times its 1 ns average, so a header sized from the average droops about three times the limit. The header's Liberty uses the switch form: VDDC is its `primary_power`, VPWR an `internal_power` pin with `switch_function` SLEEP and `pg_function` VDDC, and the cell is `dont_use` and `dont_touch`, because its SLEEP_ACK follows SLEEP and the resizer would otherwise take it for a buffer.
 
@@ -104,7 +104,7 @@ OpenSTA reads both Liberty files with their pg_pin, voltage_map and related_powe
 
 Every simulation, the characteriser's, the benches' and signoff's, runs with gmin = 1e-18, because the default 1e-12 S adds 1.8 pA a node, more than a stacked gate leaks at 25 C. Characterisation decks cap the time step at 10 ps, with breakpoints on every edge. Long benches set a large maximum step and rely on the breakpoints of their sources instead, because ngspice takes about 33 us a 10 ps step, so the 2 s retention sleep under that cap would run for weeks.
 
-Verilog models take their specify delays from the Liberty file, through a generator in `char/`, so the two can never differ. The characteriser is product code. Its tests include a hand calculation of one delay point (an RC load on a known driver), a second simulation of one pin capacitance by a different method, and garbled, truncated and missing ngspice output, each of which must stop it with a clear error. Running it on the kit's own extracted inv_1, nand2_1 and dfrtp_1, under a `models` configuration, compares it with the kit's tables through signoff's reference check.
+Verilog models take their specify delays from the Liberty file, through a generator in `char/`, so the two can never differ. A drawn cell that is not characterised yet gets its model from the same generator, from a description in `char/uvhold.tcl`, with no specify block. The characteriser is product code. Its tests include a hand calculation of one delay point (an RC load on a known driver), a second simulation of one pin capacitance by a different method, and garbled, truncated and missing ngspice output, each of which must stop it with a clear error. Running it on the kit's own extracted inv_1, nand2_1 and dfrtp_1, under a `models` configuration, compares it with the kit's tables through signoff's reference check.
 
 ## Verification
 
