@@ -331,7 +331,7 @@ proc pg_pins::switch_faults {cell pg_pins pins} {
 }
 
 # Compare one Liberty file with the schematics
-proc pg_pins::check {liberty schematics} {
+proc pg_pins::check {liberty schematics {uncharacterised {}}} {
     variable pg_types
     variable switch_pg_types
     variable switch_source
@@ -365,9 +365,21 @@ proc pg_pins::check {liberty schematics} {
             lappend failures "$cell is in the Liberty file but has no cell folder"
         }
     }
-    foreach cell [lsort [dict keys $schematics]] {
-        if {![dict exists $cells $cell]} {
+    set folders [dict keys $schematics]
+    foreach cell [lsort $folders] {
+        set listed [expr {$cell in $uncharacterised}]
+        if {[dict exists $cells $cell] && $listed} {
+            lappend failures "$cell is in the Liberty file but is still listed as not characterised"
+        } elseif {$listed} {
+            lappend rows "$cell is not characterised yet, so it has no pg_pins to check"
+            dict unset schematics $cell
+        } elseif {![dict exists $cells $cell]} {
             lappend failures "$cell has a cell folder but is not in the Liberty file"
+        }
+    }
+    foreach cell $uncharacterised {
+        if {$cell ni $folders} {
+            lappend failures "$cell is listed as not characterised but has no cell folder"
         }
     }
 

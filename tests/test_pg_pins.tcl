@@ -23,16 +23,16 @@ proc check {name ok detail {lines {}}} {
 }
 
 # Check a Liberty file that must pass, and print what was read
-proc expect_pass {name liberty schematics detail} {
-    set result [pg_pins::check $liberty $schematics]
+proc expect_pass {name liberty schematics detail {uncharacterised {}}} {
+    set result [pg_pins::check $liberty $schematics $uncharacterised]
     set failures [dict get $result failures]
     set lines [expr {$failures eq "" ? [dict get $result rows] : $failures}]
     check $name [expr {$failures eq ""}] $detail $lines
 }
 
 # Check a case that must fail with a message matching each pattern
-proc expect_failure {name liberty schematics patterns detail} {
-    set failures [dict get [pg_pins::check $liberty $schematics] failures]
+proc expect_failure {name liberty schematics patterns detail {uncharacterised {}}} {
+    set failures [dict get [pg_pins::check $liberty $schematics $uncharacterised] failures]
     set shown [expr {$failures eq "" ? "passed" : "failed"}]
     set ok [expr {$failures ne ""}]
     foreach pattern $patterns {
@@ -43,8 +43,13 @@ proc expect_failure {name liberty schematics patterns detail} {
     check $name $ok "$detail, check $shown" $failures
 }
 
-# Gather the cell folders and libraries
+# Gather the cell folders and libraries, and the cells not characterised yet
 set schematics [pg_pins::schematics [file join $root cells]]
+set interp [interp create -safe]
+$interp eval [read [set channel [open [file join $root char uvhold.tcl]]]]
+close $channel
+set uncharacterised [dict keys [$interp eval {set models}]]
+interp delete $interp
 set tt [file join $root lib uvhold_sc__tt_025C_1v80.lib]
 set ss [file join $root lib uvhold_sc__ss_100C_1v60.lib]
 puts "pg_pins: $pg_pins::related_note"
@@ -52,8 +57,17 @@ puts "pg_pins: [dict size $schematics] cell folders in cells/"
 
 # Pass the committed libraries
 puts "committed Liberty"
-expect_pass tt_025C_1v80 $tt $schematics "lib/[file tail $tt] against cells/"
-expect_pass ss_100C_1v60 $ss $schematics "lib/[file tail $ss] against cells/"
+expect_pass tt_025C_1v80 $tt $schematics "lib/[file tail $tt] against cells/" $uncharacterised
+expect_pass ss_100C_1v60 $ss $schematics "lib/[file tail $ss] against cells/" $uncharacterised
+
+# Hold the cells not characterised yet to their listing
+puts "cells not characterised yet"
+expect_failure unlisted_cell $tt $schematics {{uvhold_sc__retention_dff_1 has a cell folder but is not in the Liberty file}} \
+    "retention_dff_1 without its listing"
+expect_failure listed_but_characterised $tt $schematics {{uvhold_sc__inv_1 is in the Liberty file but is still listed as not characterised}} \
+    "inv_1 listed as not characterised" [concat $uncharacterised uvhold_sc__inv_1]
+expect_failure listed_without_folder $tt $schematics {{uvhold_sc__nokit_1 is listed as not characterised but has no cell folder}} \
+    "a listed cell with no folder" [concat $uncharacterised uvhold_sc__nokit_1]
 
 # Fail each Liberty fault
 puts "Liberty faults"
@@ -170,7 +184,7 @@ foreach {case cell detail} {
 } {
     set edited $schematics
     dict set edited $cell [file join $cases $case.spice]
-    set failures [dict get [pg_pins::check $tt $edited] failures]
+    set failures [dict get [pg_pins::check $tt $edited $uncharacterised] failures]
     check $case [expr {$failures eq ""}] "$detail, lector_inv_1 stays on VDDC" $failures
 }
 
