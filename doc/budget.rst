@@ -7,9 +7,10 @@ cell, a bench or a block step, run CI on two cores again and update the table
 with the run that measured it.
 
 Measured times come from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on
-a fresh clone of commit b6a7335, on 20 December 2026. ``taskset`` limits the
+a fresh clone of commit e38317b, on 20 December 2026. ``taskset`` limits the
 run to two cores of an eight-core machine, so the characteriser and the tests
-ran two workers. The run was green and took 10 min 11 s in all.
+ran two workers. The run was green and took 39 min 6 s in all. A mismatch run
+on the machine's other six cores went on at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -20,35 +21,51 @@ ran two workers. The run was green and took 10 min 11 s in all.
      - What the measured time covers
    * - Cells, GDS, LEF, extraction
      - 4 min
-     - 6 s
-     - netlists, layouts, GDS and LEF of eight cells; extraction runs inside
+     - 8 s
+     - netlists, layouts, GDS and LEF of nine cells; extraction runs inside
        the characteriser's time
    * - Characterisation, two corners, combinational and sequential
      - 15 min
-     - 4 min 55 s, and 1 min 16 s for the kit reference
-     - ``make lib``: extraction, 19 ngspice sessions (char/char.tcl reported
-       294.6 s on 2 workers), models and datasheets; ``make kit-reference``:
-       the kit's inv_1 and nand2_1 (69.7 s on 2 workers) and their sign-off.
-       No sequential cell exists yet
+     - 6 min 1 s, and 1 min 45 s for the kit reference
+     - ``make lib``: extraction, 19 ngspice sessions, models and datasheets;
+       ``make kit-reference``: the kit's inv_1 and nand2_1 and their
+       sign-off. The retention flip-flop is not characterised yet, so no
+       sequential time is in it
    * - Block synthesis, place and route
      - 6 min
      - not measured
      - there is no block yet (build step 7)
    * - Project tests
      - 3 min
-     - 2 min 30 s
-     - template (16 s), study (0.4 s), study cross-checks (56 s),
-       characteriser (71 s), views (1.9 s) and pg_pin (3.9 s) tests
+     - 4 min 43 s, over its budget
+     - template (19 s), study (0.5 s), header study (12 s), benches (73 s),
+       study cross-checks (82 s), characteriser (89 s), views (3.6 s) and
+       pg_pin (4.8 s) tests
    * - Sign-off run, faults included, 2 s retention sleeps
      - 25 min
-     - 1 min 20 s
-     - ``signoff run signoff/uvhold.toml`` with two faults and the header
-       bench at both corners; the retention sleeps are not run yet (build
-       step 4)
+     - 26 min 23 s, over its budget
+     - ``signoff run signoff/uvhold.toml`` with three faults and the header,
+       retention and clock-load benches at both corners
    * - Margin
      - 7 min
      -
      -
+
+Two steps run over their shares, and the whole run stays within the hour
+with 21 minutes to spare. In the sign-off run the retention bench took about
+7 min 20 s of wall time a corner, both corners at once on the two cores
+beside the other checks, and the clock-load bench 61 s (tt) and 105 s (ss).
+The balloon fault runs the retention row again on the patched copy, at both
+corners, which took 14 min 41 s of the faults check's 894 s. The abutment,
+logic and arcs checks ran beside the benches and ended after 8 to 10
+minutes. The retention bench's cost is its sixteen extracted flip-flops with
+resistance: about 6,600 time points, each a KLU solve of the RC netlist,
+while the 2 s sleep itself takes only about 100 points.
+
+Outside CI, ``signoff sim signoff/uvhold.toml retention --corner
+tt_025C_1v80 --samples 30`` on six cores (``taskset -c 2-7``) took
+42 min 53 s on the tree of commit 454b3fa, while the CI run above used the
+other two cores.
 
 The header adds about 90 s of characterisation on two workers, since each of
 its four arc sessions runs every transient until SLEEP_ACK and VPWR have

@@ -651,3 +651,94 @@ through a review round.
      - ``make pdn-smoke`` (this step); the block flow's placement check
        (build step 7).
 
+
+Tested in the retention step
+----------------------------
+
+Build step 4 built the retention flip-flop and the two benches that findings
+1, 2, 5, 6, 13, 15 and 31 name. The table gives what now covers each finding
+and what it showed. ``doc/retention.rst`` names the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - #
+     - Now covered by
+     - Result
+   * - 1
+     - ``benches/retention.sp``: two headers switch VPWR through SLEEP, the
+       16 extracted flip-flops and the kit clock path load it, and the sleep
+       lasts 0xFFFF lfo_clk cycles.
+     - VPWR ends the sleep at 5.9e-8 (tt) and 3.2e-7 (ss) of VDDC, and the
+       balloon fault is caught (finding 53 for where).
+   * - 2
+     - The minima of -0.05 on retention_q0 and retention_vpwr_asleep, and
+       ``vpwr_min``.
+     - q0_restored reads about -1e-7 of VDDC at ss_100C_1v60, which a row
+       with only a maximum of 0 would have failed. vpwr_min is about -0.027
+       at both corners, from the wake, when the finger gates fall.
+   * - 5
+     - ``benches/clock_load.sp``, with a first clock inverter of
+       0.42/0.42 um.
+     - clk_cap_ratio is met at both corners. The target of 0.7 is not
+       reached, and ``signoff/pending`` holds it.
+   * - 6
+     - A variant of the retention bench with CLK raised after the wake and
+       held high through RESTORE, D inverted after the sleep, and a 2 ms
+       sleep, run outside CI. The Icarus assertion waits for build step 7.
+     - Every flip-flop that stored a 0 read the new D after RESTORE at both
+       corners, because the master's nfet path overpowers the balloon's
+       hvt pull-up, while every stored 1 came back. The datasheet's rule
+       that CLK is low from SAVE until RESTORE falls stands.
+   * - 13
+     - The retention bench caps its step only in five short windows around
+       the awake events and runs the 2 s sleep at up to 0.5 ms a step.
+     - Each corner takes a few minutes; ``doc/budget.rst`` holds the times.
+   * - 15
+     - The ``balloon_on_vpwr`` fault entry, on retention_q1, chosen from a
+       recorded run of the patched design at both corners.
+     - The fault is caught at ss_100C_1v60.
+   * - 31
+     - The generated model detects a CLK pulse shorter than its stated
+       minimum in its own code, and ``tests/test_views.tcl`` gives it
+       0.1 ns pulses.
+     - Both the high and the low 0.1 ns pulse give X, and a pulse just over
+       the minimum does not.
+
+Found in the retention step
+---------------------------
+
+The retention runs showed two more faults in the plan. The plan has been
+corrected. The corrections have not been through a review round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 53
+     - The plan held that a latch on a dead rail keeps its data for at most
+       1 s at tt, so that the 2 s sleep fails a balloon on VPWR at both
+       corners. With the balloon's sources on VPWR, its high node still
+       held 0.22 of VDDC after 2 s at tt_025C_1v80 and every balloon woke
+       right. Only at ss_100C_1v60 did every balloon wake as 0.
+     - medium
+     - The plan says so, and the fault entry names retention_q1, which the
+       patched design fails at ss_100C_1v60 only. A change that made the
+       balloon leak less at ss could hide the fault from both corners.
+     - The balloon fault in every sign-off run (this step).
+   * - 54
+     - In a schematic run of the retention bench with RESTORE held low, at
+       ss_100C_1v60 every Q came back right without a restore, because the
+       slave latches on the dead VPWR kept their state, while at tt the
+       stored 1s came back as 0. The retention rows alone cannot see a
+       skipped RESTORE at the slow corner.
+     - low
+     - The skipped RESTORE is caught by the Icarus block bench, as the
+       plan's fault table has it, and not by the retention rows.
+     - The RESTORE-skipped fault on the Icarus bench (build step 7).

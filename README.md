@@ -15,7 +15,7 @@ The plan is `doc/architecture.md`, its review table is `doc/design_review.rst`, 
 | uvhold_sc__header_34 | VDDC to VPWR | 40, on `uvhold_site_2x` | 150.144 | power switch, 34 fingers, VPWR off and discharged while SLEEP is high |
 | uvhold_sc__retention_dff_1 | switched (VPWR), balloon on VDDC | 35 | 65.688 | Q takes D at the rising edge of CLK; SAVE and RESTORE keep the value through sleep |
 
-The areas are the `area_um2` figures that `signoff run signoff/uvhold.toml` printed, on 19 December 2026 in the CI run of the commit that added this sentence, for the header on 20 December 2026 on the tree of the commit that added it, and for the retention flip-flop on 20 December 2026 in `signoff run signoff/uvhold.toml --only drc,abutment,lvs,pex,lef,original` on the tree of the commit that added it. Cells not yet built are listed in `signoff/pending`.
+The areas are the `area_um2` figures that `signoff run signoff/uvhold.toml` printed, on 19 December 2026 in the CI run of the commit that added this sentence, for the header on 20 December 2026 on the tree of the commit that added it, and for the retention flip-flop on 20 December 2026 in the CI run of commit e38317b. Cells not yet built are listed in `signoff/pending`.
 
 ## Tools
 

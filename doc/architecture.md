@@ -122,13 +122,13 @@ The specification's own benches, in `benches/`, are run by signoff at every corn
 | lector | leakage for each input vector, node a and b voltages, 50% delays and 90% settling times of LECTOR, plain and kit NAND2, stack-node voltage and `vth_ln_1_plus_n` | printed only |
 | clock_buffers | rise and fall delays, their balance, input capacitance | printed only |
 
-The retention bench drives the headers' SLEEP pin, not an ideal switch, and loads VPWR with the extracted switched domain (16 retention flip-flops and their write logic), never a current source. It sleeps for the longest interval, 0xFFFF lfo_clk cycles (2 s), because a latch on a 0 V rail keeps its data for about 1 ms at ss and up to 1 s at tt, and a shorter sleep would let a balloon on VPWR pass. The header bench loads VPWR with the routed block's whole switched netlist, extracted with its wiring: the compare register and its write logic, the buf_2 bus clock tree, 30 fF on each cmp_q port, and the resistance of the met1 VPWR rails between the headers and every cell. It writes 0x0000 and then 0xFFFF at the bus clock's highest rate, and droop_mv is VDDC minus the lowest VPWR at any cell's rail. Until the block is routed, at build step 3, the bench runs on a stand-in of the same load built from the kit's cells, because the project's own switched cells do not exist yet: sixteen sky130_fd_sc_hd__dfrtp_1, a dlclkp_1, buf_2, nor2_1 and inv_1 of the kit, the stated port loads, and a rail resistance calculated from the template's met1 rail width over the block's planned row length. Because the placement is not known yet, the stand-in puts the whole load on one VPWR rail of the planned floorplan, fed by that double row's two headers at the strap positions and daisy-chained as the block chains them. It leaves out the help of the other double rows' headers through the VPWR straps, so it is pessimistic. The rail is drawn as a ladder of eight segments over the 64.4 um row, each segment 8.05 um of one 0.48 um met1 rail (0.125 ohm a square), with two dfrtp_1 at the middle of each segment and the clock cells at the middle of the row. The bench wakes the domain through SLEEP, writes, and sleeps it again, so it also gives the wake time, the inrush current and the discharge time. It sets a provisional finger count. The finger count and instance count are then set again at build step 7 from the run on the routed block, never from the register alone, and the droop row stays pending until that run meets it. The header, the retention flop and every cell that these two benches instantiate are extracted with resistance (`parasitics = "rc"`), because diffusion contacts and li1 add 14 to 18% to a header's resistance. Signoff extracts the kit's cells with capacitance only, so `study/header/kit_rc.sh` reruns the header bench with Magic RC extractions of the kit cells beside it, and a 'tool:' row in `signoff/pending` holds the item open.
+The retention bench drives the headers' SLEEP pin, not an ideal switch, and loads VPWR with the extracted switched domain (16 retention flip-flops and their write logic), never a current source. It sleeps for the longest interval, 0xFFFF lfo_clk cycles (2 s), because a latch on a dead rail can keep its data for a long time and a shorter sleep would let a balloon on VPWR pass more easily. Even 2 s is not enough at tt: with the balloon's sources moved to VPWR, its high node still held 0.22 of VDDC after the sleep at tt_025C_1v80 and woke right, and only at ss_100C_1v60 did every balloon lose its value, so the balloon fault is caught at the slow corner alone (finding 53). The header bench loads VPWR with the routed block's whole switched netlist, extracted with its wiring: the compare register and its write logic, the buf_2 bus clock tree, 30 fF on each cmp_q port, and the resistance of the met1 VPWR rails between the headers and every cell. It writes 0x0000 and then 0xFFFF at the bus clock's highest rate, and droop_mv is VDDC minus the lowest VPWR at any cell's rail. Until the block is routed, at build step 3, the bench runs on a stand-in of the same load built from the kit's cells, because the project's own switched cells do not exist yet: sixteen sky130_fd_sc_hd__dfrtp_1, a dlclkp_1, buf_2, nor2_1 and inv_1 of the kit, the stated port loads, and a rail resistance calculated from the template's met1 rail width over the block's planned row length. Because the placement is not known yet, the stand-in puts the whole load on one VPWR rail of the planned floorplan, fed by that double row's two headers at the strap positions and daisy-chained as the block chains them. It leaves out the help of the other double rows' headers through the VPWR straps, so it is pessimistic. The rail is drawn as a ladder of eight segments over the 64.4 um row, each segment 8.05 um of one 0.48 um met1 rail (0.125 ohm a square), with two dfrtp_1 at the middle of each segment and the clock cells at the middle of the row. The bench wakes the domain through SLEEP, writes, and sleeps it again, so it also gives the wake time, the inrush current and the discharge time. It sets a provisional finger count. The finger count and instance count are then set again at build step 7 from the run on the routed block, never from the register alone, and the droop row stays pending until that run meets it. The header, the retention flop and every cell that these two benches instantiate are extracted with resistance (`parasitics = "rc"`), because diffusion contacts and li1 add 14 to 18% to a header's resistance. Signoff extracts the kit's cells with capacitance only, so `study/header/kit_rc.sh` reruns the header bench with Magic RC extractions of the kit cells beside it, and a 'tool:' row in `signoff/pending` holds the item open.
 
 Each fault that the specification names is a `[[fault]]` entry, added with the part that it tests. Each is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| balloon latch on the switched supply | moves the balloon's supply from VDDC to VPWR in schematic and layout | the one of retention_q0 and retention_q1 that the patched design fails, chosen from a recorded run (after 2 s at 0 V the balloon wakes in the state its own asymmetry sets, the same for a stored 0 and a stored 1) |
+| balloon latch on the switched supply | moves the balloon's supply from VDDC to VPWR in schematic and layout | the one of retention_q0 and retention_q1 that the patched design fails, chosen from a recorded run: retention_q1, since after 2 s at ss_100C_1v60 every balloon wakes as 0, while at tt_025C_1v80 it keeps its value (finding 53) |
 | LT gate fed from its own source | ties LT1's gate to node a in the layout alone | lvs |
 | header finger gate disconnected | cuts one finger's poly from the SLEEP net in the layout alone | lvs |
 | RESTORE skipped | the state machine never asserts RESTORE | the Icarus block bench |
