@@ -132,7 +132,7 @@ model a 0.1 ns pulse, high and low, and expects X (review finding 31).
 
 signoff's logic check runs the extracted cell against this model with
 ``legal = "!(SAVE & RESTORE) & !(CLK & RESTORE)"``, the datasheet's rule, and
-passes at both corners.
+passed at both corners in the CI run of commit e38317b.
 
 Retention bench
 ---------------
