@@ -45,11 +45,8 @@ proc expect_failure {name liberty schematics patterns detail {uncharacterised {}
 
 # Gather the cell folders and libraries, and the cells not characterised yet
 set schematics [pg_pins::schematics [file join $root cells]]
-set interp [interp create -safe]
-$interp eval [read [set channel [open [file join $root char uvhold.tcl]]]]
-close $channel
-set uncharacterised [dict keys [$interp eval {set models}]]
-interp delete $interp
+source [file join $root char setup.tcl]
+set uncharacterised [dict keys [dict get [char::read_setup [file join $root char uvhold.tcl] models] models]]
 set tt [file join $root lib uvhold_sc__tt_025C_1v80.lib]
 set ss [file join $root lib uvhold_sc__ss_100C_1v60.lib]
 puts "pg_pins: $pg_pins::related_note"

@@ -47,6 +47,17 @@ proc slurp {path} {
     return $text
 }
 
+# Apply FROM TO replacements to a text, each of which must find its FROM
+proc edited {text edits what} {
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            error "$what has no '$from'"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    return $text
+}
+
 # Find the first line of a file that holds some text
 proc line_of {path text} {
     set number 0
@@ -506,13 +517,7 @@ set setup_text [slurp $models_setup]
 set model_setups [file join $work model_setups]
 file mkdir $model_setups
 proc model_setup {name edits} {
-    set text $::setup_text
-    foreach {from to} $edits {
-        if {[string first $from $text] < 0} {
-            error "char/uvhold.tcl has no '$from'"
-        }
-        set text [string map [list $from $to] $text]
-    }
+    set text [edited $::setup_text $edits char/uvhold.tcl]
     set path [file join $::model_setups $name.tcl]
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -789,13 +794,7 @@ set setup_base [slurp $header_setup]
 
 # Write a setup that names a figures file, and that file from the sample with edits
 proc figures_case {name edits {write 1}} {
-    set text $::figures_base
-    foreach {from to} $edits {
-        if {[string first $from $text] < 0} {
-            error "the sample figures file has no '$from'"
-        }
-        set text [string map [list $from $to] $text]
-    }
+    set text [edited $::figures_base $edits "the sample figures file"]
     set figures [file join $::figures_folder $name.toml]
     if {$write} {
         set channel [open $figures w]
