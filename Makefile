@@ -13,7 +13,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 CHAR := build/char/uvhold_sc
 BUILT_LIBS := $(CORNERS:%=$(CHAR)/lib/uvhold_sc__%.lib)
 
-.PHONY: all cells netlists layouts views extract lib kit-reference signoff study-check pdn-smoke test clean
+.PHONY: all cells netlists layouts views extract lib kit-reference signoff study-check pdn-smoke retention-schedule test clean
 
 all: cells
 
@@ -88,6 +88,10 @@ pdn-smoke: $(PDN_SMOKE_HEADER_LEF)
 	mkdir -p build/pdn_smoke
 	set -o pipefail; PDN_SMOKE_ROWS=$(PDN_SMOKE_ROWS) \
 		openroad -exit -no_init -threads 1 block/pdn_smoke.tcl 2>&1 | tee build/pdn_smoke/rows_$(PDN_SMOKE_ROWS).log
+
+# Run the retention sample that flipped on the free step, on the bench and on a free-step copy
+retention-schedule: cells
+	time bash tests/test_retention_schedule.sh
 
 test: cells lib
 	time $(PYTHON_EXE) tests/test_template.py

@@ -79,17 +79,11 @@ VSLEEP sleep 0 pwl(0 0 {sleep_at} 0 {sleep_at + edge} {vdd} {wake_at} {vdd} {wak
 VRESTORE restore 0 pwl(0 0 {restore_at} 0 {restore_at + edge} {vdd} {restore_at + pulse} {vdd} {restore_at + pulse + edge} 0)
 
 * Step cap
-* The control section fills this source with points in the awake windows.
-* ngspice never steps past a breakpoint, so points 0.95 caps apart keep
-* every step in a window within its cap. Points 1.8 caps apart relied on
-* ngspice starting small after each breakpoint, and two of 30 mismatch
-* samples at tt took a whole 90 ps spacing in the restore window. Outside
-* the windows the step grows to the 0.5 ms maximum. Keep that maximum or
-* less, for two reasons. ngspice takes a time within a ten-billionth of it
-* as on a breakpoint, so at 10 ms it stepped over grid points 1.8 caps
-* apart. And the slave latches on the dead VPWR snap some tens of
-* milliseconds into the sleep, where 1 ms steps, in a run without the kit's
-* hsa mode, landed on a false solution with every balloon flipped.
+* The control section fills this source with points in the awake windows
+* and after SLEEP rises. ngspice never steps past a breakpoint, so points
+* 0.95 caps apart keep every step within its cap. Points 1.8 caps apart
+* relied on ngspice starting small after each breakpoint, and two of 30
+* mismatch samples at tt took a whole 90 ps spacing in the restore window.
 VGRID grid 0 pwl(0 0 1 0)
 
 * Use Gear integration as the header bench does, and KLU, because Sparse 1.3
@@ -98,6 +92,17 @@ VGRID grid 0 pwl(0 0 1 0)
 .tran 50p {stop_at} 0 0.5m
 
 .control
+* Caps of the windows and of the sleep
+* step_scale scales every cap at once, so that a copy at 0.5 shows whether
+* the figures depend on the schedule. After the collapse window the cap is
+* growth times the time since SLEEP rose, up to sleep_step, the maximum
+* step of the .tran line. A copy that changes one and not the other stops
+* at the sleep check. Keep sleep_step at 0.5 ms or less, because at 10 ms
+* ngspice stepped over grid points 1.8 caps apart.
+let step_scale = 1
+let growth = 0.1 * step_scale
+let sleep_step = 0.5e-3 * step_scale
+
 * Capped windows: opening, span and largest step
 * The windows take in the write, the save, the collapse of VPWR, the wake
 * and the restore. The wake window is capped at 10 ps, because the lowest
@@ -105,7 +110,7 @@ VGRID grid 0 pwl(0 0 1 0)
 * falls and couples into VPWR through the fingers' gates.
 let opens = vector(5)
 let spans = vector(5)
-let caps = vector(5) * 0 + 50e-12
+let caps = vector(5) * 0 + 50e-12 * step_scale
 let opens[0] = write_at - 0.5e-9
 let spans[0] = 3e-9
 let opens[1] = save_at - 0.5e-9
@@ -114,7 +119,7 @@ let opens[2] = sleep_at - 0.5e-9
 let spans[2] = 12.5e-9
 let opens[3] = wake_at - 0.5e-9
 let spans[3] = 4.5e-9
-let caps[3] = 10e-12
+let caps[3] = 10e-12 * step_scale
 let opens[4] = restore_at - 0.5e-9
 let spans[4] = 5.5e-9
 
@@ -122,7 +127,25 @@ let spans[4] = 5.5e-9
 let spacings = 0.95 * caps
 let counts = floor(spans / spacings) + 1
 let spans = (counts - 1) * spacings
-let grid = vector(2 * mean(counts) * length(counts)) * 0
+
+* Stage the cap after SLEEP rises
+* Keep each step of the sleep within growth times the time since SLEEP
+* rose, up to sleep_step. The dead VPWR domain drifts with the logarithm
+* of that time. Left free, the step reached 0.3 ms by 0.65 ms into the
+* sleep, the next one failed to converge three times, and the retry kept
+* six balloons in their other state, since a flip moves less charge than
+* the truncation check's floor.
+let stage_from = opens[2] + spans[2] - sleep_at
+let stage_ratio = 1 + 0.95 * growth
+let stage_count = floor(ln(sleep_step / (growth * stage_from)) / ln(stage_ratio)) + 1
+let stage_to = stage_from * exp(stage_count * ln(stage_ratio))
+if sleep_at + stage_to >= opens[3]
+  echo "Error: retention: the sleep ends before the staged cap reaches the sleep step"
+  quit 1
+end
+
+* Fill the awake windows and the stage in time order
+let grid = vector(2 * (mean(counts) * length(counts) + stage_count)) * 0
 let at = 0
 let w = 0
 while w < length(opens)
@@ -131,6 +154,14 @@ while w < length(opens)
     let grid[at] = opens[w] + n * spacings[w]
     let at = at + 2
     let n = n + 1
+  end
+  if w = 2
+    let n = 1
+    while n <= stage_count
+      let grid[at] = sleep_at + stage_from * exp(n * ln(stage_ratio))
+      let at = at + 2
+      let n = n + 1
+    end
   end
   let w = w + 1
 end
@@ -155,7 +186,22 @@ while w < length(opens)
   end
   let w = w + 1
 end
-echo "retention: $&count time points, $&capped of them in the capped windows"
+
+* Check the steps of the sleep
+* A step that starts in the stage stays within growth times the time
+* since SLEEP rose, and every later step of the sleep within sleep_step.
+let starts = time[0,count-2]
+let elapsed = starts - sleep_at
+let staged = (elapsed ge stage_from - 1e-15) * (elapsed lt stage_to)
+let later = (elapsed ge stage_to) * (starts lt opens[3])
+let allowed = growth * elapsed * staged + sleep_step * later + (1 - staged - later)
+let largest = vecmax(step * (staged + later) / allowed)
+if largest > 1.001
+  echo "Error: retention: a step in the sleep exceeds its cap by a factor of $&largest"
+  quit 1
+end
+let in_stage = mean(staged) * length(staged)
+echo "retention: $&count time points, $&capped of them in the capped windows and $&in_stage in the stage"
 
 * Mark the sequence
 let supply = v(vddc)[0]

@@ -393,6 +393,43 @@ retention step_cap_tmax
 set_field step_cap_tmax .tran 5 10m
 run_case step_cap_tmax expect_stop step_cap_tmax "$message" "a maximum step of 10 ms"
 
+# Check the cap of the sleep past the stage, 0.5 ms to 0.1%
+message="Error: retention: a step in the sleep exceeds its cap by a factor of *"
+retention sleep_step_past
+set_field sleep_step_past .tran 5 0.501m
+run_case sleep_step_past expect_stop sleep_step_past "$message" "a maximum step of 0.501 ms"
+retention sleep_step_inside
+set_field sleep_step_inside .tran 5 0.50025m
+run_case sleep_step_inside expect_figures sleep_step_inside "a maximum step of 0.50025 ms" \
+    q0_restored 0 0.001 q1_restored 1 0.001 balloon_margin 1 0.001
+
+# Check the staged cap, a tenth of the time since SLEEP rose
+# ngspice starts small after each stage point, so the points must lie more
+# than twice the cap apart before a step passes it. At 2.1 tenths of the
+# elapsed time apart the largest step is 1.007 of its cap.
+retention stage_spacing_past
+swap stage_spacing_past deck.sp "let stage_ratio = 1 + 0.95 * growth" "let stage_ratio = 1 + 2.1 * growth"
+run_case stage_spacing_past expect_stop stage_spacing_past "$message" \
+    "stage points 2.1 tenths of the elapsed time apart"
+retention stage_spacing_inside
+swap stage_spacing_inside deck.sp "let stage_ratio = 1 + 0.95 * growth" "let stage_ratio = 1 + 2.0 * growth"
+run_case stage_spacing_inside expect_figures stage_spacing_inside \
+    "stage points 2.0 tenths of the elapsed time apart" q0_restored 0 0.001 balloon_margin 1 0.001
+
+# Check that the stage ends before the wake window opens
+# The stage ends 5.1895 ms after SLEEP rises. A sleep of 170 lfo_clk cycles
+# opens the wake window at 5.1880 ms and one of 171 cycles at 5.2185 ms.
+message="Error: retention: the sleep ends before the staged cap reaches the sleep step"
+retention sleep_short_past
+swap sleep_short_past deck.sp ".param lfo_period=30.5176u lfo_cycles=65535" \
+    ".param lfo_period=30.5176u lfo_cycles=170"
+run_case sleep_short_past expect_stop sleep_short_past "$message" "a sleep of 170 lfo_clk cycles"
+retention sleep_short_inside
+swap sleep_short_inside deck.sp ".param lfo_period=30.5176u lfo_cycles=65535" \
+    ".param lfo_period=30.5176u lfo_cycles=171"
+run_case sleep_short_inside expect_figures sleep_short_inside "a sleep of 171 lfo_clk cycles" \
+    q0_restored 0 0.001 q1_restored 1 0.001 balloon_margin 1 0.001
+
 # Check that the stored window holds points, from 6 ns after the write to the save
 retention window_empty
 swap window_empty deck.sp ".param write_at=4n hold_at=10n save_at=14n sleep_at=24n" \

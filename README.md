@@ -39,6 +39,7 @@ Build the library, then run the project's tests and sign-off:
 | `kit-reference` | characterises the kit's inv_1 and nand2_1 and compares them with the kit's tables (`signoff/kit_reference.toml`) |
 | `signoff` | runs the whole sign-off |
 | `pdn-smoke` | inserts the header with OpenROAD's pdngen on the planned floorplan and checks the result (not part of `test`) |
+| `retention-schedule` | runs the mismatch sample whose balloons flipped on the retention bench's free time step, cut to 330 lfo_clk cycles, on the bench and on a free-step copy (about four minutes on two cores, not part of `test`) |
 | `test` | runs the project's tests, the kit reference run, then the whole sign-off |
 | `clean` | removes `build/` |
 
