@@ -89,19 +89,20 @@ VGRID grid 0 pwl(0 0 1 0)
 * Use Gear integration as the header bench does, and KLU, because Sparse 1.3
 * takes about six times as long to factor the extracted netlists.
 .option method=gear klu
-.tran 50p {stop_at} 0 0.5m
+.param sleep_step=0.5m
+.csparam sleep_step={sleep_step}
+.tran 50p {stop_at} 0 {sleep_step}
 
 .control
 * Caps of the windows and of the sleep
-* step_scale scales every cap at once, so that a copy at 0.5 shows whether
-* the figures depend on the schedule. After the collapse window the cap is
-* growth times the time since SLEEP rose, up to sleep_step, the maximum
-* step of the .tran line. A copy that changes one and not the other stops
-* at the sleep check. Keep sleep_step at 0.5 ms or less, because at 10 ms
-* ngspice stepped over grid points 1.8 caps apart.
-let step_scale = 1
+* sleep_step, the run's maximum step, scales every cap, so that a copy at
+* 0.25 ms shows whether the figures depend on the schedule. Change it in
+* the deck, because signoff's --at does not override a .param that the
+* deck sets. After the collapse window the cap is growth times the time
+* since SLEEP rose, up to sleep_step. Keep sleep_step at 0.5 ms or less,
+* because at 10 ms ngspice stepped over grid points 1.8 caps apart.
+let step_scale = sleep_step / 0.5e-3
 let growth = 0.1 * step_scale
-let sleep_step = 0.5e-3 * step_scale
 
 * Capped windows: opening, span and largest step
 * The windows take in the write, the save, the collapse of VPWR, the wake
@@ -172,11 +173,12 @@ run
 * Check the steps in the capped windows
 let count = length(time)
 let step = time[1,count-1] - time[0,count-2]
+let starts = time[0,count-2]
 let ends = time[1,count-1]
 let capped = 0
 let w = 0
 while w < length(opens)
-  let inside = (ends gt opens[w] + 1e-15) * (ends le opens[w] + spans[w] + 1e-15)
+  let inside = (ends gt opens[w] + 1e-15) * (starts lt opens[w] + spans[w] - 1e-15)
   let capped = capped + mean(inside) * length(inside)
   let largest = vecmax(step * inside)
   if largest > caps[w] * 1.001
@@ -190,7 +192,6 @@ end
 * Check the steps of the sleep
 * A step that starts in the stage stays within growth times the time
 * since SLEEP rose, and every later step of the sleep within sleep_step.
-let starts = time[0,count-2]
 let elapsed = starts - sleep_at
 let staged = (elapsed ge stage_from - 1e-15) * (elapsed lt stage_to)
 let later = (elapsed ge stage_to) * (starts lt opens[3])

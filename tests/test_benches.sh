@@ -381,14 +381,29 @@ run_case vpwr_never_returns expect_stop vpwr_never_returns \
     "Error: retention: VPWR did not return after the sleep" "headers back 36.2 ns after SLEEP falls"
 
 # Check the step cap in the awake windows
-# No instance line reaches the steps, so these two cases patch the grid and
-# the analysis line. Grid points 1.92 caps apart give a largest step of
+# No instance line reaches the steps, so these cases patch the grid and the
+# analysis line. Grid points 1.92 caps apart give a largest step of
 # 50.5 ps in the write window, whose cap is 50 ps, and a maximum step of
 # 10 ms lets ngspice step over grid points, as the deck says.
 message="Error: retention: a step of * s in the window from * s exceeds its cap"
 retention step_cap_spacing
 swap step_cap_spacing deck.sp "let spacings = 0.95 * caps" "let spacings = 1.92 * caps"
 run_case step_cap_spacing expect_stop step_cap_spacing "$message" "grid points 1.92 caps apart"
+
+# Check a step that starts in a window and ends past it
+# Without the collapse window's last two points, ngspice crosses the
+# window's end in a 60.9 ps step. Without the last one only, every step
+# stays within the cap.
+retention step_cap_crossing
+swap step_cap_crossing deck.sp "* Fill the awake windows and the stage in time order" \
+    "let counts[2] = counts[2] - 2"
+run_case step_cap_crossing expect_stop step_cap_crossing "$message" \
+    "the collapse window's last two grid points dropped"
+retention step_cap_crossing_inside
+swap step_cap_crossing_inside deck.sp "* Fill the awake windows and the stage in time order" \
+    "let counts[2] = counts[2] - 1"
+run_case step_cap_crossing_inside expect_figures step_cap_crossing_inside \
+    "the collapse window's last grid point dropped" q0_restored 0 0.001 balloon_margin 1 0.001
 retention step_cap_tmax
 set_field step_cap_tmax .tran 5 10m
 run_case step_cap_tmax expect_stop step_cap_tmax "$message" "a maximum step of 10 ms"

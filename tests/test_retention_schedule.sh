@@ -110,7 +110,7 @@ figure() {
 # The staged run must meet both rows and keep every balloon, and the free
 # run must fail a row.
 judge() {
-    local name=$1 want=$2 status q0 q1 margin met
+    local name=$1 want=$2 status q0 q1 margin rows met
     status=$(cat "$work/$name/status" 2>/dev/null)
     [ "$status" = 0 ] || { echo "FAIL $name: ngspice exited '${status:-none}', see $work/$name/output.txt"; return 1; }
     q0=$(figure "$name" q0_restored)
@@ -120,8 +120,13 @@ judge() {
         [[ $value =~ ^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]] ||
             { echo "FAIL $name: a figure is missing or not a number ('$value')"; return 1; }
     done
-    met=$(awk -v q0="$q0" -v q1="$q1" -v margin="$margin" -v q0_min="$q0_min" -v q0_max="$q0_max" \
-        -v q1_min="$q1_min" 'BEGIN { print (q0 >= q0_min && q0 <= q0_max && q1 >= q1_min && margin > 0.9) }')
+    rows=$(awk -v q0="$q0" -v q1="$q1" -v q0_min="$q0_min" -v q0_max="$q0_max" -v q1_min="$q1_min" \
+        'BEGIN { print (q0 >= q0_min && q0 <= q0_max && q1 >= q1_min) }')
+    if [ "$want" = 1 ]; then
+        met=$(awk -v rows="$rows" -v margin="$margin" 'BEGIN { print (rows && margin > 0.9) }')
+    else
+        met=$rows
+    fi
     if [ "$met" = "$want" ]; then
         echo "PASS $name: q0_restored $q0, q1_restored $q1, balloon_margin $margin"
     else
