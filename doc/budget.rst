@@ -6,11 +6,13 @@ step's budget from the plan beside the time measured for it. When you add a
 cell, a bench or a block step, run CI on two cores again and update the table
 with the run that measured it.
 
-Measured times come from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on
-a fresh clone of commit e38317b, on 20 December 2026. ``taskset`` limits the
-run to two cores of an eight-core machine, so the characteriser and the tests
-ran two workers. The run was green and took 39 min 6 s in all. A mismatch run
-on the machine's other six cores went on at the same time.
+Measured times come from ``HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run``
+on a fresh clone of commit f2c3162, on 20 December 2026. ``taskset`` limits
+the run to two cores of an eight-core machine, so the characteriser and the
+tests ran two workers. The run was green and took 27 min 32 s in all. Two
+mismatch runs of the retention bench used the machine's other six cores at
+the same time. The commits after it up to the next measurement change the
+retention bench's checks and tests but not its time points.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +23,12 @@ on the machine's other six cores went on at the same time.
      - What the measured time covers
    * - Cells, GDS, LEF, extraction
      - 4 min
-     - 8 s
+     - 6 s
      - netlists, layouts, GDS and LEF of nine cells; extraction runs inside
        the characteriser's time
    * - Characterisation, two corners, combinational and sequential
      - 15 min
-     - 6 min 1 s, and 1 min 45 s for the kit reference
+     - 4 min 10 s, and 1 min 6 s for the kit reference
      - ``make lib``: extraction, 19 ngspice sessions, models and datasheets;
        ``make kit-reference``: the kit's inv_1 and nand2_1 and their
        sign-off. The retention flip-flop is not characterised yet, so no
@@ -37,13 +39,13 @@ on the machine's other six cores went on at the same time.
      - there is no block yet (build step 7)
    * - Project tests
      - 3 min
-     - 4 min 43 s, over its budget
-     - template (19 s), study (0.5 s), header study (12 s), benches (73 s),
-       study cross-checks (82 s), characteriser (89 s), views (3.6 s) and
-       pg_pin (4.8 s) tests
+     - 2 min 55 s
+     - template (12 s), study (0.2 s), header study (7.6 s), benches (44 s),
+       study cross-checks (48 s), characteriser (57 s), views (2.7 s) and
+       pg_pin (3.3 s) tests
    * - Sign-off run, faults included, 2 s retention sleeps
      - 25 min
-     - 26 min 23 s, over its budget
+     - 19 min 10 s
      - ``signoff run signoff/uvhold.toml`` with three faults and the header,
        retention and clock-load benches at both corners
    * - Margin
@@ -51,28 +53,45 @@ on the machine's other six cores went on at the same time.
      -
      -
 
-Two steps run over their shares, and the whole run stays within the hour
-with 21 minutes to spare. In the sign-off run the retention bench took about
-7 min 20 s of wall time a corner, both corners at once on the two cores
-beside the other checks, and the clock-load bench 61 s (tt) and 105 s (ss).
-The balloon fault runs the retention row again on the patched copy, at both
-corners, which took 14 min 41 s of the faults check's 894 s. The abutment,
-logic and arcs checks ran beside the benches and ended after 8 to 10
-minutes. The retention bench's cost is its sixteen extracted flip-flops with
-resistance: about 6,600 time points, each a KLU solve of the RC netlist,
-while the 2 s sleep itself takes only about 100 points.
+Every step is within its share, and the whole run has 32 minutes to spare.
+The same checks took 39 min 6 s in the two-core run of commit e38317b, which
+overran the sign-off and test shares, so expect a few minutes either way
+from one run to the next.
+
+In the sign-off run the retention bench took 5 min 49 s (ss) and 5 min 45 s
+(tt), both corners at once on the two cores beside the other checks, and
+the clock-load bench 60 s (ss) and 45 s (tt). The balloon fault runs the
+retention row again on the patched copy, at both corners, which took
+10 min 40 s of the faults check's 660 s. The logic and arcs checks ran
+beside the benches and took 7 to 8 minutes each.
+
+The retention bench's cost is its sixteen extracted flip-flops with
+resistance. At ss a run takes 9,341 time points: 4,574 in the capped
+windows, 680 in the staged cap after SLEEP rises, and about 4,000 at the
+0.5 ms maximum through the rest of the 2 s sleep. The free step of commit
+b62d6e3 took 8,717. With the machine loaded the same way (six other cores
+busy with mismatch runs), ``taskset -c 6,7 signoff sim signoff/uvhold.toml
+retention -j 2`` took 5 min 38 s (ss) and 5 min 31 s (tt) on the tree of
+commit b62d6e3, and 5 min 24 s (ss) and 5 min 22 s (tt) on the tree of
+commit c4e5e73, so the stage costs no wall time.
 
 Outside CI, ``signoff sim signoff/uvhold.toml retention --corner
 tt_025C_1v80 --samples 30`` on six cores (``taskset -c 2-7``) took
-42 min 53 s on the tree of commit 454b3fa, while the CI run above used the
-other two cores.
+42 min 53 s on the tree of commit 454b3fa, while the CI run of commit
+e38317b used the other two cores. On the staged bench of commit c4b3cc7,
+the 30-sample run at ss_100C_1v60 with ``--seed 20261221 -j 3`` took
+61 min 38 s on three cores (``taskset -c 0-2``), and the one at
+tt_025C_1v80 with ``--seed 20261222 -j 3`` took 61 min 55 s on three others,
+beside the CI run above. ``make retention-schedule`` took 4 min 19 s on two
+cores (``taskset -c 1,2``) on the tree of commit c4e5e73, 258 s of it in the
+test script, whose two ngspice runs go at once.
 
 The header adds about 90 s of characterisation on two workers, since each of
 its four arc sessions runs every transient until SLEEP_ACK and VPWR have
 settled (44 to 73 s a session), and its bench adds about a minute to the
 sign-off run. ``tests/test_header_study.sh`` adds about 10 s to the project
 tests (9.8 s with ``taskset -c 0,1`` on the tree of the change on commit
-bc35e33), which the table does not include yet.
+bc35e33, 7.6 s in the run of the table).
 
 Outside CI, ``study/header/sweep.sh`` builds and simulates each finger count
 in about 45 to 85 s a corner, four variants at once on eight cores: the

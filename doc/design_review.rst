@@ -742,3 +742,44 @@ corrected. The corrections have not been through a review round.
      - The skipped RESTORE is caught by the Icarus block bench, as the
        plan's fault table has it, and not by the retention rows.
      - The RESTORE-skipped fault on the Icarus bench (build step 7).
+
+Found in the retention bench's repair
+-------------------------------------
+
+A mismatch draw of the retention bench failed at the slow corner because of
+the simulator's time step, not the cell. The bench was fixed and the plan's
+rule for long benches corrected. The change touches a bench and not the
+architecture, so it has not had a review round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 55
+     - ``signoff sim signoff/uvhold.toml retention --corner ss_100C_1v60
+       --samples 4 --seed 20261220`` on commit b62d6e3 failed sample
+       612200003 with q0_restored 1.0, q1_restored -1.05e-7 and
+       balloon_margin -0.006. The free step reached 0.32 ms by 0.65 ms into
+       the sleep, the next step failed to converge, and the retry settled
+       with six balloons flipped. With a 0.1 ms or 20 us maximum step the
+       same deck, cut to 330 lfo_clk cycles, kept every balloon. The locked
+       retention rows were judged by a bench whose answer changed with its
+       step cap.
+     - high
+     - After the collapse window the bench caps each step at a tenth of the
+       time since SLEEP rose, up to the 0.5 ms maximum, and checks every
+       step of the sleep after the run. The plan requires a long bench's
+       figures to hold when every cap is halved.
+     - The same command on commit c4b3cc7 passed all four samples. With
+       every cap halved, the sample and both nominal runs kept their
+       restored levels within 2e-8 of VDDC and their other figures within
+       0.03%. ``make retention-schedule`` (outside CI) fails the
+       free-step copy and passes the bench on the sample cut to 330 cycles.
+       ``tests/test_benches.sh`` plants each new step limit. The balloon
+       fault in CI and the 30-sample runs at ss and tt are in
+       ``doc/retention.rst``.

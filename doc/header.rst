@@ -91,6 +91,13 @@ stand-in is pessimistic. The finger count chosen from it is provisional; the
 header bench on the routed block's extracted switched netlist sets the final
 count at build step 7, and ``signoff/pending`` holds that run.
 
+The bench caps its step at 10 ps around the wake and the writes and at
+100 ps around the discharge, with a 2 ns maximum elsewhere. With every one of
+those halved, in a copy run by ``signoff sim`` on a scratch configuration on
+the tree of commit c4b3cc7, every figure moved by 0.1% or less at both
+corners: droop_mv from 39.652 to 39.654 mV at tt and from 29.666 to
+29.662 mV at ss, wake_ns by 0.03% and inrush_ma by 0.1% at most.
+
 Signoff extracts the kit's cells with capacitance only, whatever
 ``parasitics`` says (a 'tool:' row in ``signoff/pending``).
 ``study/header/kit_rc.sh`` stands in for that: it extracts the five kit cells

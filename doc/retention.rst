@@ -149,15 +149,18 @@ later for 4 ns, and Q is read 10 ns after RESTORE falls.
 
 The step is capped at 50 ps in five short windows around the write, the
 save, the collapse of VPWR, the wake (10 ps there, for the dip in VPWR) and
-the restore, and grows to 0.5 ms in the sleep. The deck checks after the run
-that no step in a window passed its cap, and it stops if a window holds no
-point, if Q is wrong before the save, if a balloon net cannot be read, or if
+the restore. From the end of the collapse window, 12 ns after SLEEP rises,
+the cap is a tenth of the time since SLEEP rose, until it reaches the run's
+0.5 ms maximum 5.2 ms into the sleep. The deck places breakpoints 0.95 caps
+apart for both, and it checks after the run that no step passed its cap. It
+stops if a window holds no point, if the sleep is too short for the staged
+cap, if Q is wrong before the save, if a balloon net cannot be read, or if
 VPWR is not back before RESTORE rises. It uses KLU, which factors the
 extracted netlists about six times faster than ngspice's default solver with
 the same figures.
 
-The figures below come from the CI run of commit e38317b on two cores
-(``taskset -c 0,1``). Levels are fractions of VDDC.
+The figures below come from the CI run of commit f2c3162 on two cores
+(``taskset -c 6,7``), on the staged step. Levels are fractions of VDDC.
 
 .. list-table::
    :header-rows: 1
@@ -176,8 +179,8 @@ The figures below come from the CI run of commit e38317b on two cores
      - 0.9999998
    * - vpwr_asleep
      - -0.05 to 0.01
-     - 5.9e-8
-     - 3.2e-7
+     - 5.87e-8
+     - 3.15e-7
    * - vpwr_min
      - at least -0.05
      - -0.0271
@@ -195,12 +198,141 @@ balloon_margin is the lowest distance of any balloon net from the rail
 opposite to the level it holds, from SLEEP rising to RESTORE rising. The
 lowest VPWR comes at the wake, when SLEEP_ACK falls and couples into VPWR
 through the finger gates while the discharge nfet turns off. In that run
-each corner took about 7 min 20 s of wall time, both at once on the two
-cores beside the other checks.
+the bench took 5 min 49 s (ss) and 5 min 45 s (tt) of wall time, both at
+once on the two cores beside the other checks.
 
 ``tests/test_benches.sh`` runs the deck's own measurement code on behavioural
 stand-ins of every cell, with values planted just past each of its checks
-and the worst flip-flop placed first and last.
+and the worst flip-flop placed first and last. Its step cases plant grid
+points too far apart in a window and in the stage, a dropped window point,
+a maximum step 0.2% over ``sleep_step`` and a sleep too short for the
+stage, each beside a case just inside.
+
+Time step in the sleep
+----------------------
+
+Before commit c4b3cc7 the step grew freely after the collapse window, up to
+the 0.5 ms maximum, and the bench's verdict depended on that maximum.
+``signoff sim signoff/uvhold.toml retention --corner ss_100C_1v60 --samples 4
+--seed 20261220`` on commit b62d6e3 failed sample 612200003 (q0_restored 1.0,
+q1_restored -1.05e-7, balloon_margin -0.006), while its other three samples
+and the nominal run passed. On the sample's deck of that commit cut to 330
+lfo_clk cycles, which fails in the same way, the step doubled until it was 0.32 ms
+at 0.65 ms into the sleep. The next step failed to converge three times
+(ngspice stops a step after ten Newton iterations), and ngspice cut it by
+eight each time, to 0.98 us, where it converged with six balloons in their
+other state (those of flip-flops 1, 3, 7, 13, 14 and 15, read 1 us before
+the wake in a probe of the cut deck on the free-step copy of commit
+c4e5e73). A flipped balloon moves a few femtocoulombs, below the charge
+floor of ngspice's truncation check (chgtol, 10 fC), so the step was
+accepted. The same cut deck kept every balloon with a 0.1 ms or 20 us
+maximum step.
+
+The staged cap follows the dead domain. Once VPWR is down, the switched
+nodes leak away with the logarithm of the time since SLEEP rose: in the cut
+deck of sample 612200003 the slave_n net of flip-flop 1 fell from 0.51 V at
+1 us to 0.28 V at 0.65 ms, about 25 mV for each doubling of the time. A step of a tenth of
+that time moves such a node by a few millivolts, so every step starts close
+to its answer. After 5 ms the domain drifts slowly enough for the 0.5 ms
+maximum. On the sample's own deck cut to 330 cycles, caps of a quarter, a
+half and the whole of the elapsed time also kept every balloon
+(balloon_margin 0.99703 to 0.99704), in scratch runs on the bench of commit
+c4e5e73 with only the growth changed, so the tenth leaves a margin of ten
+on this sample.
+
+The schedule's figures do not change when every cap is halved. The bench's
+``sleep_step`` parameter, its maximum step, scales the window caps and the
+growth with it, so a copy with ``sleep_step`` at 0.25 ms halves every cap.
+Change it in the copy itself, because ``signoff sim --at`` does not
+override a parameter that the deck sets. The sample's runs are ngspice on
+the deck that ``signoff sim`` wrote for it, with the bench's body replaced
+and ``set ngbehavior=hsa``. The nominal runs are ``signoff sim`` at each
+corner, the halved ones on a scratch configuration that names the halved
+copy. All ran on the bench of commit c4b3cc7, except the free step on
+commit b62d6e3. There the same halving was written as two edits, a
+step_scale of 0.5 and a 0.25 ms maximum on the .tran line, and commit
+c4e5e73 made ``sleep_step`` the one scale, without moving any time point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 612200003, free step
+     - 612200003, staged
+     - 612200003, halved
+     - ss, staged
+     - ss, halved
+     - tt, staged
+     - tt, halved
+   * - q0_restored
+     - 1.0
+     - 1.81e-8
+     - 1.64e-8
+     - -9.07e-8
+     - -7.84e-8
+     - 6.00e-9
+     - 5.38e-9
+   * - q1_restored
+     - -1.05e-7
+     - 0.9999998
+     - 0.9999998
+     - 0.9999998
+     - 0.9999998
+     - 1.0000000
+     - 1.0000000
+   * - vpwr_asleep
+     - 3.25e-7
+     - 3.24e-7
+     - 3.24e-7
+     - 3.15e-7
+     - 3.15e-7
+     - 5.87e-8
+     - 5.87e-8
+   * - vpwr_min
+     - -0.02710
+     - -0.02710
+     - -0.02711
+     - -0.02674
+     - -0.02674
+     - -0.02707
+     - -0.02708
+   * - balloon_margin
+     - -0.0060
+     - 0.99709
+     - 0.99709
+     - 0.99751
+     - 0.99751
+     - 0.99534
+     - 0.99534
+   * - wake_ns
+     - 1.223
+     - 1.223
+     - 1.223
+     - 1.250
+     - 1.250
+     - 0.859
+     - 0.859
+
+Between the staged and the halved runs, q0_restored and q1_restored moved by
+less than 2e-8 of VDDC, vpwr_min by 0.03% or less, balloon_margin by 5e-6 or
+less and wake_ns by 0.01% or less. The command above, rerun on
+commit c4b3cc7, passed all four samples and the nominal run, with
+balloon_margin from 0.9959 to 0.9973. The stage adds about 620 time points
+to a run (9,341 at ss nominal, against 8,717 on the free step), and halving
+every cap doubles the count.
+
+``make retention-schedule`` runs ``tests/test_retention_schedule.sh``. It
+extracts the bench's cells with ``signoff extract``, writes the ss deck of
+sample 612200003 with the sleep cut to 330 cycles, and runs it on the bench
+and on a copy that ``tests/cases/benches/retention_free_step.patch`` returns
+to the free step. It fails unless the bench meets the retention rows and
+keeps every balloon, and the free copy fails a row. On commit c4e5e73 it
+passed in 258 s on two cores (``taskset -c 1,2``): the bench gave
+balloon_margin 0.99703 and the free copy q0_restored 1.0 and
+balloon_margin -0.0056, the figures of the same cut deck from
+``signoff sim``. Each run takes about four minutes of one core, so the
+target is not part of ``make test``, which had 5 s of its 3 min share to
+spare in the two-core CI run of commit f2c3162.
 
 Balloon fault
 -------------
@@ -214,8 +346,9 @@ grid points still 1.8 caps apart), every flip-flop woke as 0 at ss_100C_1v60 (q1
 VDDC after 2 s and woke right (q1_restored 1.0, balloon_margin 0.218), and
 q0 was met at both corners. The fault entry therefore names retention_q1,
 and the CI run of commit e38317b caught it there (q1_restored -9.2e-8 at
-ss_100C_1v60). The plan's finding 53 records that the fault is seen at the
-slow corner only.
+ss_100C_1v60). On the staged step the CI run of commit f2c3162 caught it at
+the same corner (q1_restored -9.19e-8), while the tt run woke right. The
+plan's finding 53 records that the fault is seen at the slow corner only.
 
 CLK held high through RESTORE
 -----------------------------
@@ -247,6 +380,38 @@ An earlier run of the same command, on the bench as it was before commit
 step check, with 62 and 90 ps steps in the restore window against its 50 ps
 cap. The grid points were then 1.8 caps apart. They are now 0.95 caps apart,
 so a step between two of them can never pass the cap.
+
+On the staged bench of commit c4b3cc7, ``signoff sim signoff/uvhold.toml
+retention --samples 30 -j 3`` ran at each corner with a new seed, beside
+each other and a CI run. Every sample met every row at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over the 30 samples
+     - ss_100C_1v60, ``--seed 20261221``
+     - tt_025C_1v80, ``--seed 20261222``
+   * - q0_restored
+     - -7.8e-8 to 2.1e-8
+     - 6.0e-9 to 8.3e-9
+   * - q1_restored
+     - 1.0
+     - 1.0
+   * - vpwr_asleep
+     - 2.90e-7 to 3.45e-7
+     - 5.40e-8 to 6.11e-8
+   * - vpwr_min
+     - -0.0282 to -0.0248 (sigma 8.9e-4)
+     - -0.0278 to -0.0254 (sigma 5.6e-4)
+   * - balloon_margin
+     - 0.99576 to 0.99732
+     - 0.99423 to 0.99552
+   * - wake_ns
+     - 1.17 to 1.37
+     - 0.82 to 0.92
+   * - Wall time
+     - 61 min 38 s on three cores (``taskset -c 0-2``)
+     - 61 min 55 s on three cores (``taskset -c 3-5``)
 
 Clock load
 ----------
@@ -294,6 +459,11 @@ The energy a cycle misses its target of half the kit's. On the schematic the
 cell draws 0.96 times the kit's energy, and the clock nets' wiring, about
 7 fF on clk_n and clk_p together, adds the rest. ``signoff/pending`` holds
 both targets.
+
+The bench's step is at most 10 ps throughout. In a copy at 5 ps, run by
+``signoff sim`` on a scratch configuration on the tree of commit c4b3cc7,
+every figure moved by 0.12% or less at both corners (clk_cap_ratio from
+0.8873 to 0.8882 at tt and from 0.8837 to 0.8836 at ss).
 
 Each figure has a second method in the same deck, bounded by a goal in
 ``signoff/uvhold.toml``. The small-signal CLK capacitance, from a 100 MHz AC

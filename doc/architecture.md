@@ -102,7 +102,7 @@ OpenSTA reads both Liberty files with their pg_pin, voltage_map and related_powe
 | Setup, hold, recovery, removal | 3 x 3 slews (0.01, 0.5, 1.5 ns), bisection to 1 ps seeded from the neighbouring point with a 64 ps bracket, one session a table |
 | Minimum pulse width | bisection on CLK and on SAVE and RESTORE |
 
-Every simulation, the characteriser's, the benches' and signoff's, runs with gmin = 1e-18, because the default 1e-12 S adds 1.8 pA a node, more than a stacked gate leaks at 25 C. Characterisation decks cap the time step at 10 ps, with breakpoints on every edge. Long benches set a large maximum step and rely on the breakpoints of their sources instead, because ngspice takes about 33 us a 10 ps step, so the 2 s retention sleep under that cap would run for weeks.
+Every simulation, the characteriser's, the benches' and signoff's, runs with gmin = 1e-18, because the default 1e-12 S adds 1.8 pA a node, more than a stacked gate leaks at 25 C. Characterisation decks cap the time step at 10 ps, with breakpoints on every edge. Long benches set a large maximum step and rely on the breakpoints of their sources instead, because ngspice takes about 33 us a 10 ps step, so the 2 s retention sleep under that cap would run for weeks. Where a dead domain is still drifting, a long bench also caps the step in proportion to the time since the domain went down: after SLEEP rises, the retention bench keeps each step within a tenth of the time since SLEEP rose, up to its 0.5 ms maximum. A free step there failed to converge and was retried into a state with some balloons flipped (finding 55). A long bench's figures must not change when every cap in it is halved.
 
 Verilog models take their specify delays from the Liberty file, through a generator in `char/`, so the two can never differ. A drawn cell that is not characterised yet gets its model from the same generator, from a description in `char/uvhold.tcl`, with no specify block. The characteriser is product code. Its tests include a hand calculation of one delay point (an RC load on a known driver), a second simulation of one pin capacitance by a different method, and garbled, truncated and missing ngspice output, each of which must stop it with a clear error. Running it on the kit's own extracted inv_1, nand2_1 and dfrtp_1, under a `models` configuration, compares it with the kit's tables through signoff's reference check.
 
