@@ -6,13 +6,13 @@ step's budget from the plan beside the time measured for it. When you add a
 cell, a bench or a block step, run CI on two cores again and update the table
 with the run that measured it.
 
-Measured times come from ``HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run``
-on a fresh clone of commit f2c3162, on 20 December 2026. ``taskset`` limits
+Measured times come from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+on a fresh clone of commit 79656e3, on 20 December 2026. ``taskset`` limits
 the run to two cores of an eight-core machine, so the characteriser and the
-tests ran two workers. The run was green and took 27 min 32 s in all. Two
-mismatch runs of the retention bench used the machine's other six cores at
-the same time. The commits after it up to the next measurement change the
-retention bench's checks and tests but not its time points.
+tests ran two workers. Nothing else ran on the machine. The run was green
+and took 32 min 38 s in all. The column beside it holds the two-core run of
+commit f2c3162 (``taskset -c 6,7``, 27 min 32 s in all), which had two
+mismatch runs on the other six cores and the same retention time points.
 
 .. list-table::
    :header-rows: 1
@@ -20,15 +20,18 @@ retention bench's checks and tests but not its time points.
    * - Step
      - Budget
      - Measured
+     - Commit f2c3162
      - What the measured time covers
    * - Cells, GDS, LEF, extraction
      - 4 min
+     - 7 s
      - 6 s
      - netlists, layouts, GDS and LEF of nine cells; extraction runs inside
        the characteriser's time
    * - Characterisation, two corners, combinational and sequential
      - 15 min
-     - 4 min 10 s, and 1 min 6 s for the kit reference
+     - 4 min 46 s, and 1 min 25 s for the kit reference
+     - 4 min 10 s and 1 min 6 s
      - ``make lib``: extraction, 19 ngspice sessions, models and datasheets;
        ``make kit-reference``: the kit's inv_1 and nand2_1 and their
        sign-off. The retention flip-flop is not characterised yet, so no
@@ -36,15 +39,18 @@ retention bench's checks and tests but not its time points.
    * - Block synthesis, place and route
      - 6 min
      - not measured
+     - not measured
      - there is no block yet (build step 7)
    * - Project tests
      - 3 min
+     - 3 min 16 s, over its budget
      - 2 min 55 s
-     - template (12 s), study (0.2 s), header study (7.6 s), benches (44 s),
-       study cross-checks (48 s), characteriser (57 s), views (2.7 s) and
-       pg_pin (3.3 s) tests
+     - template (15 s), study (0.3 s), header study (8.8 s), benches (48 s),
+       study cross-checks (50 s), characteriser (67 s), views (3.5 s) and
+       pg_pin (4.2 s) tests
    * - Sign-off run, faults included, 2 s retention sleeps
      - 25 min
+     - 22 min 58 s
      - 19 min 10 s
      - ``signoff run signoff/uvhold.toml`` with three faults and the header,
        retention and clock-load benches at both corners
@@ -52,18 +58,19 @@ retention bench's checks and tests but not its time points.
      - 7 min
      -
      -
+     -
 
-Every step is within its share, and the whole run has 32 minutes to spare.
-The same checks took 39 min 6 s in the two-core run of commit e38317b, which
-overran the sign-off and test shares, so expect a few minutes either way
-from one run to the next.
+The project tests ran 16 s over their share, and the whole run stays within
+the hour with 27 minutes to spare. The same checks took 39 min 6 s in the
+two-core run of commit e38317b, so expect several minutes either way from
+one run to the next.
 
-In the sign-off run the retention bench took 5 min 49 s (ss) and 5 min 45 s
+In the sign-off run the retention bench took 6 min 40 s (ss) and 6 min 13 s
 (tt), both corners at once on the two cores beside the other checks, and
-the clock-load bench 60 s (ss) and 45 s (tt). The balloon fault runs the
+the clock-load bench 74 s at each corner. The balloon fault runs the
 retention row again on the patched copy, at both corners, which took
-10 min 40 s of the faults check's 660 s. The logic and arcs checks ran
-beside the benches and took 7 to 8 minutes each.
+13 min 37 s of the faults check's 838 s. The logic and arcs checks ran
+beside the benches and took 7 to 9 minutes each.
 
 The retention bench's cost is its sixteen extracted flip-flops with
 resistance. At ss a run takes 9,341 time points: 4,574 in the capped
@@ -73,7 +80,8 @@ b62d6e3 took 8,717. With the machine loaded the same way (six other cores
 busy with mismatch runs), ``taskset -c 6,7 signoff sim signoff/uvhold.toml
 retention -j 2`` took 5 min 38 s (ss) and 5 min 31 s (tt) on the tree of
 commit b62d6e3, and 5 min 24 s (ss) and 5 min 22 s (tt) on the tree of
-commit c4e5e73, so the stage costs no wall time.
+commit c4e5e73, so the stage costs no wall time. In the CI run of commit
+e38317b the bench took about 7 min 20 s a corner on the free step.
 
 Outside CI, ``signoff sim signoff/uvhold.toml retention --corner
 tt_025C_1v80 --samples 30`` on six cores (``taskset -c 2-7``) took
@@ -82,7 +90,7 @@ e38317b used the other two cores. On the staged bench of commit c4b3cc7,
 the 30-sample run at ss_100C_1v60 with ``--seed 20261221 -j 3`` took
 61 min 38 s on three cores (``taskset -c 0-2``), and the one at
 tt_025C_1v80 with ``--seed 20261222 -j 3`` took 61 min 55 s on three others,
-beside the CI run above. ``make retention-schedule`` took 4 min 19 s on two
+beside the CI run of commit f2c3162. ``make retention-schedule`` took 4 min 19 s on two
 cores (``taskset -c 1,2``) on the tree of commit c4e5e73, 258 s of it in the
 test script, whose two ngspice runs go at once.
 
@@ -91,7 +99,7 @@ its four arc sessions runs every transient until SLEEP_ACK and VPWR have
 settled (44 to 73 s a session), and its bench adds about a minute to the
 sign-off run. ``tests/test_header_study.sh`` adds about 10 s to the project
 tests (9.8 s with ``taskset -c 0,1`` on the tree of the change on commit
-bc35e33, 7.6 s in the run of the table).
+bc35e33, 8.8 s in the run of the table).
 
 Outside CI, ``study/header/sweep.sh`` builds and simulates each finger count
 in about 45 to 85 s a corner, four variants at once on eight cores: the

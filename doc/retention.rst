@@ -331,8 +331,9 @@ passed in 258 s on two cores (``taskset -c 1,2``): the bench gave
 balloon_margin 0.99703 and the free copy q0_restored 1.0 and
 balloon_margin -0.0056, the figures of the same cut deck from
 ``signoff sim``. Each run takes about four minutes of one core, so the
-target is not part of ``make test``, which had 5 s of its 3 min share to
-spare in the two-core CI run of commit f2c3162.
+target is not part of ``make test``, which took 2 min 55 s and 3 min 16 s
+against its 3 min share in the two-core CI runs of commits f2c3162 and
+79656e3.
 
 Balloon fault
 -------------
