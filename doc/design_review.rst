@@ -692,8 +692,10 @@ and what it showed. ``doc/retention.rst`` names the runs.
        hvt pull-up, while every stored 1 came back. The datasheet's rule
        that CLK is low from SAVE until RESTORE falls stands.
    * - 13
-     - The retention bench caps its step only in five short windows around
-       the awake events and runs the 2 s sleep at up to 0.5 ms a step.
+     - The retention bench caps its step in five short windows around the
+       awake events and runs the 2 s sleep at up to 0.5 ms a step. Since
+       finding 55 it also caps each step after SLEEP rises at a tenth of
+       the time since SLEEP rose, until that cap reaches 0.5 ms.
      - Each corner takes a few minutes; ``doc/budget.rst`` holds the times.
    * - 15
      - The ``balloon_on_vpwr`` fault entry, on retention_q1, chosen from a

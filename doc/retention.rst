@@ -217,8 +217,8 @@ the 0.5 ms maximum, and the bench's verdict depended on that maximum.
 --seed 20261220`` on commit b62d6e3 failed sample 612200003 (q0_restored 1.0,
 q1_restored -1.05e-7, balloon_margin -0.006), while its other three samples
 and the nominal run passed. On the sample's deck of that commit cut to 330
-lfo_clk cycles, which fails in the same way, the step doubled until it was 0.32 ms
-at 0.65 ms into the sleep. The next step failed to converge three times
+lfo_clk cycles, which fails in the same way, the step doubled until it was
+0.32 ms at 0.65 ms into the sleep. The next step failed to converge three times
 (ngspice stops a step after ten Newton iterations), and ngspice cut it by
 eight each time, to 0.98 us, where it converged with six balloons in their
 other state (those of flip-flops 1, 3, 7, 13, 14 and 15, read 1 us before
