@@ -101,6 +101,7 @@ test: cells lib
 	time $(MAKE) study-check
 	time tclsh tests/test_char.tcl
 	time tclsh tests/test_seq_char.tcl
+	time tclsh tests/test_retention_limits.tcl
 	time tclsh tests/test_views.tcl
 	time tclsh tests/test_pg_pins.tcl
 	time $(MAKE) kit-reference

@@ -495,43 +495,45 @@ proc char::seq_constraints {cell} {
     set save [dict get $roles save]
     set restore [dict get $roles restore]
 
-    # Least SAVE pulse: a stored 1 overwritten by 0, then read back through a restore
+    # Each SAVE and RESTORE search runs once for each stored value pv, and the table keeps the worse
+
+    # Least SAVE pulse: a balloon holding pv overwritten by 1-pv, then read back through a restore
     set plan [seq_start $cell]
-    seq_initial plan $data 1
+    seq_initial plan $data pv
     seq_event plan $clock 0.3n 1
     seq_event plan $clock 1.5n 0
     seq_save plan $roles 1.8
-    seq_load plan $roles 0 3.1
+    seq_load plan $roles "1-pv" 3.1
     seq_event plan $save ta 1 "sr/0.6"
     seq_event plan $save "ta+tc" 0 "sr/0.6"
-    seq_event plan $data "ta+tc+1.5n" 1
+    seq_event plan $data "ta+tc+1.5n" pv
     seq_event plan $clock "ta+tc+1.7n" 1
     seq_event plan $clock "ta+tc+2.9n" 0
     seq_event plan $restore "ta+tc+3.2n" 1
     seq_event plan $restore "ta+tc+4.2n" 0
     lappend result [dict create name save_pulse pin $save related $save type min_pulse_width edge rise \
-        plan $plan expect 0 delay {} stop "ta+tc+4.2e-9+1.5e-9" \
+        plan $plan expect "1-pv" delay {} stop "ta+tc+4.2e-9+1.5e-9" stored {0 1} \
         reference 1.5e-9 seed 0.2e-9 lowest "sr/0.6+1e-12" highest 3e-9 grid 1 anchor 4.7e-9]
 
-    # Least RESTORE pulse: a stored 1 loaded over a 0
+    # Least RESTORE pulse: a balloon holding 1-pv loaded over a slave holding pv
     set plan [seq_start $cell]
-    seq_initial plan $data 1
+    seq_initial plan $data "1-pv"
     seq_event plan $clock 0.3n 1
     seq_event plan $clock 1.5n 0
     seq_save plan $roles 1.8
-    seq_load plan $roles 0 3.1
+    seq_load plan $roles pv 3.1
     seq_event plan $restore ta 1 "sr/0.6"
     seq_event plan $restore "ta+tc" 0 "sr/0.6"
     lappend result [dict create name restore_pulse pin $restore related $restore type min_pulse_width edge rise \
-        plan $plan expect 1 delay {} stop "ta+tc+sr/1.2+1.5e-9" \
+        plan $plan expect "1-pv" delay {} stop "ta+tc+sr/1.2+1.5e-9" stored {0 1} \
         reference 1.5e-9 seed 0.2e-9 lowest "sr/0.6+1e-12" highest 3e-9 grid 1 anchor 4.7e-9]
 
-    # SAVE must fall before CLK rises: a stored 1 must survive a CLK edge that loads 0
+    # SAVE must fall before CLK rises: a stored 1-pv must survive a CLK edge that loads pv
     set plan [seq_start $cell]
-    seq_initial plan $data 1
+    seq_initial plan $data "1-pv"
     seq_event plan $clock 0.3n 1
     seq_event plan $clock 1.5n 0
-    seq_event plan $data 1.8n 0
+    seq_event plan $data 1.8n pv
     seq_event plan $save 2.1n 1
     seq_event plan $save "ta-tc" 0 "sc/0.6"
     seq_event plan $clock ta 1 "sr/0.6"
@@ -539,39 +541,50 @@ proc char::seq_constraints {cell} {
     seq_event plan $restore "ta+sr/0.6+3n" 1
     seq_event plan $restore "ta+sr/0.6+4.5n" 0
     lappend result [dict create name save_setup pin $save related $clock type setup_rising edge fall \
-        plan $plan expect 1 delay {} stop "ta+sr/0.6+4.5e-9+1.5e-9" \
+        plan $plan expect "1-pv" delay {} stop "ta+sr/0.6+4.5e-9+1.5e-9" stored {0 1} \
         reference 1e-9 seed 0 lowest -1e-9 highest 1.2e-9 grid c anchor 4.4e-9]
 
-    # RESTORE must fall before CLK rises: the CLK edge after a restore must load D in time
+    # RESTORE must fall before CLK rises: after restoring 1-pv, the CLK edge must load pv in time
     set plan [seq_start $cell]
-    seq_initial plan $data 1
+    seq_initial plan $data "1-pv"
     seq_event plan $clock 0.3n 1
     seq_event plan $clock 1.5n 0
     seq_save plan $roles 1.8
-    seq_load plan $roles 0 3.1
+    seq_load plan $roles pv 3.1
     seq_event plan $restore 4.8n 1
     seq_event plan $restore "ta-tc" 0 "sc/0.6"
     seq_event plan $clock ta 1 "sr/0.6"
     lappend result [dict create name restore_recovery pin $restore related $clock type recovery_rising edge fall \
-        plan $plan expect 0 delay [list $clock rise] stop "ta+sr/1.2+1.5e-9" \
+        plan $plan expect pv delay [list $clock rise] stop "ta+sr/1.2+1.5e-9" stored {0 1} \
         reference 1e-9 seed 0.1e-9 lowest -1e-9 highest 1.2e-9 grid c anchor 7e-9]
 
-
-    # RESTORE may rise only after CLK falls: the restore must not be slowed by the master
+    # RESTORE may rise only after CLK falls: restoring 1-pv over a slave that CLK set to pv must
+    # not be slowed by the master. CLK rises 4 ns before the anchor, so that Q has settled at pv
+    # before the earliest RESTORE edge of the search, 1 ns before the anchor.
     set plan [seq_start $cell]
-    seq_initial plan $data 1
+    seq_initial plan $data "1-pv"
     seq_event plan $clock 0.3n 1
     seq_event plan $clock 1.5n 0
     seq_save plan $roles 1.8
-    seq_event plan $data 3.1n 0
+    seq_event plan $data 3.1n pv
     seq_event plan $clock 3.4n 1
     seq_event plan $clock ta 0 "sr/0.6"
     seq_event plan $restore "ta+tc" 1 "sc/0.6"
     seq_event plan $restore "ta+tc+sc/0.6+1.5n" 0
     lappend result [dict create name restore_hold pin $restore related $clock type hold_falling edge rise \
-        plan $plan expect 1 delay [list $restore rise] stop "ta+abs(tc)+sc/0.6+1.5e-9+1.5e-9" \
-        reference 1e-9 seed 0 lowest -1e-9 highest 1.2e-9 grid c anchor 4.6e-9]
+        plan $plan expect "1-pv" delay [list $restore rise] stop "ta+abs(tc)+sc/0.6+1.5e-9+1.5e-9" stored {0 1} \
+        reference 1e-9 seed 0 lowest -1e-9 highest 1.2e-9 grid c anchor 7.4e-9]
     return $result
+}
+
+# Give the level that Q must end at, as a share of the supply, for stored value pv
+proc char::seq_target {expect pv} {
+    switch -- $expect {
+        0 - 1 { return $expect }
+        pv { return $pv }
+        1-pv { return [expr {1 - $pv}] }
+    }
+    fail "cannot read the expected level '$expect'"
 }
 
 # Write the ngspice lines of one trial at the value in vector tc. Figures are copied
@@ -605,6 +618,63 @@ proc char::seq_trial {job label limit} {
     append fields " pass=\$&pass"
     lappend lines "echo \"$fields\""
     return $lines
+}
+
+# Give the seed of a grid point as a deck expression of the answers before it, or nothing.
+# A column is {sc pv sv}; columns with the same pv and sv form a family along sc.
+proc char::seq_seed {columns pi pj} {
+    set family {}
+    set sc {}
+    foreach column $columns {
+        lassign $column value pv sv
+        lappend family [list [expr {$pv eq "" ? 0 : $pv}] [expr {$sv eq "" ? 0 : $sv}]]
+        lappend sc $value
+    }
+    set kin {}
+    set same_sc {}
+    for {set j 0} {$j < $pj} {incr j} {
+        if {[lindex $family $j] eq [lindex $family $pj]} {
+            lappend kin $j
+        }
+        if {[lindex $sc $j] == [lindex $sc $pj]} {
+            lappend same_sc $j
+        }
+    }
+    set up [expr {$pi - 1}]
+
+    # A plane through the row above and a neighbour in the family, or at the same slew
+    foreach neighbours [list $kin $same_sc] {
+        if {$pi > 0 && [llength $neighbours]} {
+            set j [lindex $neighbours end]
+            return "r_${up}_$pj + r_${pi}_$j - r_${up}_$j"
+        }
+    }
+
+    # A plane across families: the family's last column moved by the other family's step
+    if {[llength $kin] && [llength $same_sc]} {
+        set near [lindex $kin end]
+        set across [lindex $same_sc end]
+        for {set j 0} {$j < $pj} {incr j} {
+            if {[lindex $family $j] eq [lindex $family $across] && [lindex $sc $j] == [lindex $sc $near]} {
+                return "r_${pi}_$near + r_${pi}_$across - r_${pi}_$j"
+            }
+        }
+    }
+
+    # A line through two of the family, down the rows, or the same slew in another family
+    if {[llength $kin] > 1} {
+        return "2 * r_${pi}_[lindex $kin end] - r_${pi}_[lindex $kin end-1]"
+    }
+    if {$pi > 1} {
+        return "2 * r_${up}_$pj - r_[expr {$pi - 2}]_$pj"
+    }
+    if {$pi == 1} {
+        return "r_0_$pj"
+    }
+    if {[llength $same_sc]} {
+        return "r_${pi}_[lindex $same_sc end]"
+    }
+    return ""
 }
 
 # Write a constraint deck: for each grid point, a reference run and a seeded bisection
@@ -651,21 +721,15 @@ proc char::seq_constraint_deck {job} {
             set anchor [expr {[dict get $job anchor] + $sr / 1.2 + $sc / 1.2}]
             lappend lines "let ta_v = [num $anchor]" "let tdv = [num [expr {$anchor - $sr / 1.2 - $sc / 1.2 - 1.3e-9}]]"
             lappend lines "alterparam sr = [num $sr]" "alterparam sc = [num $sc]" "alterparam pv = $pv" "alterparam sv = $sv" "alterparam ta = [num $anchor]"
-            set target [expr {[string is double -strict [dict get $job expect]] ? [dict get $job expect] : (1 - $pv)}]
+            set target [seq_target [dict get $job expect] $pv]
             lappend lines "let target = [num [expr {$target * $vdd}]]"
             lappend lines "set qdir = [expr {$target ? "rise" : "fall"}]"
             lappend lines "let lowest = [string map {sr sr_v sc sc_v} $lowest]" "let highest = [num [dict get $job highest]]"
-            dict set job expect_value $target
 
-            # Seed from the answers around: a plane through three, else a line through two
-            if {$pi > 0 && $pj > 0} {
-                lappend lines "let seed = r_[expr {$pi - 1}]_$pj + r_${pi}_[expr {$pj - 1}] - r_[expr {$pi - 1}]_[expr {$pj - 1}]"
-            } elseif {$pj > 1} {
-                lappend lines "let seed = 2 * r_${pi}_[expr {$pj - 1}] - r_${pi}_[expr {$pj - 2}]"
-            } elseif {$pi > 1 && $pj == 0} {
-                lappend lines "let seed = 2 * r_[expr {$pi - 1}]_0 - r_[expr {$pi - 2}]_0"
-            } elseif {$pi == 1 && $pj == 0} {
-                lappend lines "let seed = r_0_0"
+            # Seed from the answers around, else keep the last answer
+            set seed [seq_seed $columns $pi $pj]
+            if {$seed ne ""} {
+                lappend lines "let seed = $seed"
             }
 
             # Run far from the limit for the reference delay
@@ -711,9 +775,39 @@ proc char::seq_constraint_deck {job} {
     return [join $lines \n]
 }
 
+# Lay out a constraint's search grid: the related pin's slews as rows, and {sc pv sv} columns.
+# A SAVE or RESTORE constraint against CLK runs at CLK's fastest slew alone.
+proc char::seq_grid {entry roles} {
+    variable constraint_slews
+    set constraint [lmap value $constraint_slews {expr {$value * 1e-9}}]
+    set stored [expr {[dict exists $entry stored] ? [dict get $entry stored] : {0}}]
+    set slews $constraint
+    set columns {}
+    switch -- [dict get $entry grid] {
+        2 { set columns [lmap value $constraint {list $value 0}] }
+        pv {
+            foreach sv [expr {[dict exists $roles save] ? {0 1} : {0}}] {
+                foreach pv {0 1} {
+                    lappend columns [list [lindex $constraint 0] $pv $sv]
+                }
+            }
+        }
+        1 { set columns [lmap pv $stored {list [lindex $constraint 0] $pv}] }
+        c {
+            set slews [lrange $constraint 0 0]
+            foreach pv $stored {
+                foreach value $constraint {
+                    lappend columns [list $value $pv]
+                }
+            }
+        }
+        default { fail "[dict get $entry name]: unknown grid '[dict get $entry grid]'" }
+    }
+    return [list $slews $columns]
+}
+
 # List the ngspice jobs of a sequential cell at one corner
 proc char::seq_jobs {base cell corner folder grid} {
-    variable constraint_slews
     set roles [seq_roles $cell]
     set name [dict get $cell name]
     set corner_name [dict get $corner name]
@@ -789,28 +883,12 @@ proc char::seq_jobs {base cell corner folder grid} {
     }
 
     # Constraints, one session a table
-    set constraint [lmap value $constraint_slews {expr {$value * 1e-9}}]
     foreach entry [seq_constraints $cell] {
         set job [dict merge $base $entry]
         dict set job type constraint
-        dict set job slews $constraint
-        switch -- [dict get $entry grid] {
-            2 { set columns [lmap value $constraint {list $value 0}] }
-            pv {
-                set columns {}
-                foreach sv [expr {[dict exists $roles save] ? {0 1} : {0}}] {
-                    foreach pv {0 1} {
-                        lappend columns [list [lindex $constraint 0] $pv $sv]
-                    }
-                }
-            }
-            1 { set columns [list [list [lindex $constraint 0] 0]] }
-            c { set columns [lmap value $constraint {list $value 0}] }
-        }
+        lassign [seq_grid $entry $roles] rows columns
+        dict set job slews $rows
         dict set job columns $columns
-        if {[dict get $entry grid] eq "c"} {
-            dict set job slews [lrange $constraint 0 0]
-        }
         dict set job id "$corner_name/$name/[dict get $entry name]"
         dict set job folder [file join $folder [dict get $entry name]]
         dict set job points [expr {[llength [dict get $job slews]] * [llength $columns]}]
@@ -995,9 +1073,7 @@ proc char::seq_parse_constraint {records job} {
             if {![dict exists $trials "$i $j"] || ![dict exists $brackets "$i $j"]} {
                 fail "no search for grid point $i $j"
             }
-            set pv [lindex $columns $j 1]
-            set expect [dict get $job expect]
-            set target [expr {([string is double -strict $expect] ? $expect : 1 - $pv) * $vdd}]
+            set target [expr {[seq_target [dict get $job expect] [lindex $columns $j 1]] * $vdd}]
 
             # Judge every trial again by the stated criteria
             set reference ""
@@ -1081,6 +1157,47 @@ proc char::seq_statetable {roles} {
     }
     set inputs [join [lmap role {clock data save restore} {dict get $roles $role}]]
     return [dict create inputs $inputs nodes "M S B" rows $rows]
+}
+
+# Shape a constraint's search results {value ...} by grid point into its Liberty template and
+# rows in ns, keeping at each slew the worse of the columns that share it
+proc char::seq_table {constraint roles values} {
+    lassign [seq_grid $constraint $roles] slews columns
+    set rows {}
+    foreach key [dict keys $values] {
+        lassign $key i j
+        if {$i >= [llength $slews] || $j >= [llength $columns]} {
+            fail "[dict get $constraint name]: result for grid point $i $j is off its grid"
+        }
+    }
+    switch -- [dict get $constraint grid] {
+        2 {
+            set template constraint_3x3
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                lappend rows [lmap j [lsearch -all $columns *] {expr {[dict get $values "$i $j" value] * 1e9}}]
+            }
+        }
+        c {
+            set template constraint_c3
+            foreach slew [lsort -real -unique [lmap column $columns {lindex $column 0}]] {
+                set found {}
+                for {set j 0} {$j < [llength $columns]} {incr j} {
+                    if {[lindex $columns $j 0] == $slew} {
+                        lappend found [dict get $values "0 $j" value]
+                    }
+                }
+                lappend rows [expr {[greatest $found] * 1e9}]
+            }
+        }
+        default {
+            set template pulse_3
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set found [lmap j [lsearch -all $columns *] {dict get $values "$i $j" value}]
+                lappend rows [expr {[greatest $found] * 1e9}]
+            }
+        }
+    }
+    return [list $template $rows]
 }
 
 # Assemble the Liberty entry of a flip-flop at one corner
@@ -1194,27 +1311,7 @@ proc char::seq_assemble {setup cell corner outputs entry} {
     set tables {}
     foreach constraint [seq_constraints $cell] {
         set values [dict get $outputs "$corner_name/$name/[dict get $constraint name]"]
-        set rows {}
-        switch -- [dict get $constraint grid] {
-            2 {
-                set template constraint_3x3
-                for {set i 0} {$i < 3} {incr i} {
-                    lappend rows [lmap j {0 1 2} {expr {[dict get $values "$i $j" value] * 1e9}}]
-                }
-            }
-            c {
-                set template constraint_c3
-                set rows [lmap j {0 1 2} {expr {[dict get $values "0 $j" value] * 1e9}}]
-            }
-            default {
-                set template pulse_3
-                for {set i 0} {$i < 3} {incr i} {
-                    set worst [greatest [lmap key [dict keys $values] {
-                        expr {[lindex $key 0] == $i ? [dict get $values $key value] : [continue]}}]]
-                    lappend rows [expr {$worst * 1e9}]
-                }
-            }
-        }
+        lassign [seq_table $constraint $roles $values] template rows
         set key "[dict get $constraint related] [dict get $constraint type]"
         set pin [dict get $constraint pin]
         set groups [dict get $inputs $pin constraints]

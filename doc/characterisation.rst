@@ -239,7 +239,9 @@ pulses that sets Q and the balloon, and then drives the measured edge.
      - SAVE falling before CLK rises (``setup_rising``), RESTORE falling
        before CLK rises (``recovery_rising``) and RESTORE rising after CLK
        falls (``hold_falling``), each over the three slews of SAVE or
-       RESTORE with CLK at 0.01 ns
+       RESTORE with CLK at 0.01 ns. For the hold, CLK rises 4 ns before it
+       falls, so Q has settled before the earliest RESTORE edge that the
+       search tries
    * - Minimum pulse width
      - CLK high and low, capturing either level with SAVE low and, for a
        retention cell, high (the largest is kept), SAVE high and RESTORE
@@ -271,8 +273,12 @@ A trial passes when Q ends within 10% of its expected rail and, where Q
 switches on the measured edge, its delay is at most 10% over the reference.
 A SAVE trial is judged on the balloon: after the SAVE edge the slave is
 loaded with the other level and a RESTORE reads the balloon onto Q. A
-RESTORE trial starts with the balloon opposite the slave. The table holds
-the least passing value. Where no trial fails down to the search's floor
+RESTORE trial starts with the balloon opposite the slave. Every SAVE and
+RESTORE search runs once for each stored value, because the two differ. In
+the ``make lib`` run of the commit that adds this paragraph, at
+tt_025C_1v80, a RESTORE pulse that loads a 1 over a 0 needed 163 ps and one
+that loads a 0 over a 1 needed 325 ps. The table holds the least passing
+value, the worse of the two where there are two. Where no trial fails down to the search's floor
 (1 ns the wrong way, or for a pulse the length of its two ramps), the table
 holds that floor, which is a bound that the cell meets. The parser judges
 every trial again from its printed figures and stops on any disagreement, on
@@ -393,7 +399,7 @@ and the corner is listed in ``signoff/pending`` with this figure.
 Tests
 -----
 
-``make test`` runs three test files.
+``make test`` runs these characteriser and view tests, among others.
 
 * ``tests/test_char.tcl`` tests the characteriser. One delay and slew point
   of an ideal driver into an RC load is held to the hand calculation within
@@ -406,6 +412,16 @@ Tests
   both orders, and missing, truncated and garbled ngspice output must stop
   it. A case that fails and is listed as ``tests:char:CASE`` in
   ``signoff/pending`` is printed as a miss and does not fail the run.
+* ``tests/test_seq_char.tcl`` tests the flip-flop jobs, decks, seeds and
+  parsers, and compares one grid point of setup_rise and of each SAVE and
+  RESTORE constraint with a 2 ps sweep of the constrained edge at
+  tt_025C_1v80. A listed miss is named ``tests:seq_char:CASE``.
+* ``tests/test_retention_limits.tcl`` runs, at tt_025C_1v80 and
+  ss_100C_1v60, a SAVE pulse that saves a 1 over a stored 0, a RESTORE
+  pulse that restores a 0 over a slave at 1 and the RESTORE hold for both
+  values after Q has settled, each at the first entry of the committed
+  Liberty table, and judges them by the pass criterion above. A listed
+  miss is named ``tests:retention_limits:CASE``.
 * ``tests/test_views.tcl`` tests the Liberty reader and both generators,
   and simulates the power-aware models in Icarus.
 * ``tests/test_pg_pins.tcl`` reads both Liberty files through OpenSTA and

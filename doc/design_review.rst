@@ -877,3 +877,25 @@ below. The plan has been corrected for each.
        the block's, and the plan's Icarus assertion (the register's CLK is
        0 while VPWR is on between SAVE and the fall of RESTORE) checks it.
      - The block bench (build step 7).
+
+Found after the sequential review
+---------------------------------
+
+Finding 63 came from a repair issue and has not been through a review round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 63
+     - Each SAVE or RESTORE search took one stored value, and the hold raced
+       CLK's rise, so tables passed sequences losing or slowing the other
+       value.
+     - high
+     - Both values searched, the worse kept. CLK rises 4 ns earlier.
+     - ``tests/test_retention_limits.tcl``

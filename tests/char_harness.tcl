@@ -58,6 +58,23 @@ proc expect_ok {name script detail} {
     }
 }
 
+# Run jobs on two ngspice workers of one thread each, and return each job's log by its id.
+# The characteriser's parser is swapped out for the run, since a test's decks print their
+# own lines, and each case parses its own log afterwards, so that a bad log fails only its own case.
+proc run_pool {jobs} {
+    rename char::parse_output char::parse_checked
+    proc char::parse_output {text job} {
+        return $text
+    }
+    set code [catch {char::pool::run $jobs 2} result]
+    rename char::parse_output ""
+    rename char::parse_checked char::parse_output
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
 # Print the summary and exit, failing on any case that failed and is not listed
 proc finish {} {
     puts [format "%d passed, %d failed, %d listed misses in %.1f s" $::passed [llength $::failed] [llength $::missed] \

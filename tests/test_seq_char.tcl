@@ -70,19 +70,27 @@ proc constraint_job {name} {
         }
     }
     set slews [lmap value $char::constraint_slews {expr {$value * 1e-9}}]
+    set stored [expr {[dict exists $job stored] ? [dict get $job stored] : {0}}]
     dict set job type constraint
     dict set job slews $slews
+    set columns {}
     switch -- [dict get $job grid] {
-        2 - c { set columns [lmap value $slews {list $value 0}] }
+        2 { set columns [lmap value $slews {list $value 0}] }
+        c {
+            foreach pv $stored {
+                foreach value $slews {
+                    lappend columns [list $value $pv]
+                }
+            }
+        }
         pv {
-            set columns {}
             foreach sv [expr {[dict exists $roles save] ? {0 1} : {0}}] {
                 foreach pv {0 1} {
                     lappend columns [list [lindex $slews 0] $pv $sv]
                 }
             }
         }
-        1 { set columns [list [list [lindex $slews 0] 0]] }
+        1 { set columns [lmap pv $stored {list [lindex $slews 0] $pv}] }
     }
     dict set job columns $columns
     if {[dict get $job grid] eq "c"} {
@@ -96,10 +104,10 @@ proc constraint_job {name} {
     return $job
 }
 
-# Cut a constraint job to its first grid point, the fastest slews
-proc first_point {job} {
+# Cut a constraint job to its first grid point, the fastest slews, or to another column of its first row
+proc first_point {job {column 0}} {
     dict set job slews [lrange [dict get $job slews] 0 0]
-    dict set job columns [lrange [dict get $job columns] 0 0]
+    dict set job columns [lrange [dict get $job columns] $column $column]
     dict set job points 1
     dict set job weight 10
     dict set job deck [char::seq_constraint_deck $job]
@@ -165,7 +173,7 @@ run_case constraint_job_keys {
         "[llength $names] constraints (11 expected) built from seq_constraints against seq_jobs, differing in: [join $differ {, }]"
 }
 
-# Cut the grid of a SAVE or RESTORE constraint against CLK to the fastest CLK slew
+# Cut the grid of a SAVE or RESTORE constraint against CLK to the fastest CLK slew, once for each stored value
 run_case constraint_grid_c {
     set found {}
     foreach job $jobs {
@@ -176,9 +184,95 @@ run_case constraint_grid_c {
         set blocks [regexp -all {\n\* Point } [dict get $job deck]]
         lappend found "$name [llength [dict get $job slews]]x[llength [dict get $job columns]] points [dict get $job points] weight [dict get $job weight] blocks $blocks"
     }
-    set expected [lmap name {save_setup restore_recovery restore_hold} {string cat $name " 1x3 points 3 weight 30 blocks 3"}]
+    set expected [lmap name {save_setup restore_recovery restore_hold} {string cat $name " 1x6 points 6 weight 60 blocks 6"}]
     list [expr {$found eq $expected}] "found: [join $found {; }]"
 }
+
+# Search every SAVE and RESTORE constraint for both stored values
+run_case stored_values {
+    set found {}
+    foreach job $jobs {
+        set name [lindex [split [dict get $job id] /] end]
+        if {[dict get $job type] eq "constraint" && [regexp {^(save|restore)_} $name]} {
+            lappend found "$name [lsort -unique [lmap column [dict get $job columns] {lindex $column 1}]]"
+        }
+    }
+    set expected [lmap name {save_pulse restore_pulse save_setup restore_recovery restore_hold} {string cat $name " 0 1"}]
+    list [expr {[lsort $found] eq [lsort $expected]}] "found: [join $found {; }]"
+}
+
+# Give each stored value its own target, and refuse an unknown one
+foreach {expect pv level} {1-pv 0 1 1-pv 1 0 pv 0 0 pv 1 1 0 1 0 1 0 1} {
+    run_case target_${expect}_$pv {
+        set got [char::seq_target $expect $pv]
+        list [expr {$got == $level}] "expect '$expect' at pv $pv gives $got, expected $level"
+    }
+}
+expect_error target_garbled {char::seq_target 1-p 0} "cannot read the expected level '1-p'" "expect '1-p'"
+
+# Seed each grid point from answers of its own family or slew
+set c_columns {{1e-11 0} {5e-10 0} {1.5e-09 0} {1e-11 1} {5e-10 1} {1.5e-09 1}}
+set pv_columns {{1e-11 0 0} {1e-11 1 0} {1e-11 0 1} {1e-11 1 1}}
+set square {{1e-11 0} {5e-10 0} {1.5e-09 0}}
+foreach {label columns pi pj expected} [list \
+    c_first $c_columns 0 0 "" \
+    c_second $c_columns 0 1 "" \
+    c_line $c_columns 0 2 "2 * r_0_1 - r_0_0" \
+    c_other_family $c_columns 0 3 "r_0_0" \
+    c_across $c_columns 0 4 "r_0_3 + r_0_1 - r_0_0" \
+    c_across_last $c_columns 0 5 "r_0_4 + r_0_2 - r_0_1" \
+    square_row $square 1 0 "r_0_0" \
+    square_rows $square 2 0 "2 * r_1_0 - r_0_0" \
+    square_plane $square 2 2 "r_1_2 + r_2_1 - r_1_1" \
+    pv_first_row $pv_columns 0 2 "r_0_1" \
+    pv_plane $pv_columns 1 3 "r_0_3 + r_1_2 - r_0_2" \
+    stored_plane {{1e-11 0} {1e-11 1}} 2 1 "r_1_1 + r_2_0 - r_1_0"] {
+    run_case seed_$label {
+        set got [char::seq_seed $columns $pi $pj]
+        list [expr {$got eq $expected}] "point $pi $pj gives '$got', expected '$expected'"
+    }
+}
+
+# Keep the worse stored value at each slew, whichever column holds it
+set hold [lindex [lmap entry [char::seq_constraints $cell] {expr {[dict get $entry name] eq "restore_hold" ? $entry : [continue]}}] 0]
+set pulse [lindex [lmap entry [char::seq_constraints $cell] {expr {[dict get $entry name] eq "restore_pulse" ? $entry : [continue]}}] 0]
+foreach {label values expected} {
+    first_worse {-1e-10 2e-10 -1e-9 -3e-10 1e-10 -1e-9} {-0.1 0.2 -1}
+    second_worse {-3e-10 1e-10 -1e-9 -1e-10 2e-10 -1e-9} {-0.1 0.2 -1}
+} {
+    run_case table_c_$label {
+        set results {}
+        foreach value $values j {0 1 2 3 4 5} {
+            dict set results "0 $j" value $value
+        }
+        lassign [char::seq_table $hold [dict get $cell roles] $results] template rows
+        set ok [expr {$template eq "constraint_c3" && [llength $rows] == 3}]
+        foreach got $rows want $expected {
+            set ok [expr {$ok && abs($got - $want) < 1e-9}]
+        }
+        list $ok "$template rows $rows, expected $expected"
+    }
+}
+foreach {label values expected} {
+    first_worse {3e-10 1e-10 4e-10 2e-10 9e-10 2.5e-09} {0.3 0.4 2.5}
+    second_worse {1e-10 3e-10 2e-10 4e-10 2.5e-09 9e-10} {0.3 0.4 2.5}
+} {
+    run_case table_pulse_$label {
+        set results {}
+        foreach {first second} $values i {0 1 2} {
+            dict set results "$i 0" value $first
+            dict set results "$i 1" value $second
+        }
+        lassign [char::seq_table $pulse [dict get $cell roles] $results] template rows
+        set ok [expr {$template eq "pulse_3" && [llength $rows] == 3}]
+        foreach got $rows want $expected {
+            set ok [expr {$ok && abs($got - $want) < 1e-9}]
+        }
+        list $ok "$template rows $rows, expected $expected"
+    }
+}
+expect_error table_off_grid {char::seq_table $pulse [dict get $cell roles] {{0 2} {value 1e-10}}} \
+    "restore_pulse: result for grid point 0 2 is off its grid" "a result in a third column"
 
 # Run one edge arc for each output edge, with no side state
 run_case arc_jobs {
@@ -280,9 +374,9 @@ run_case leakage_deck {
 
 puts "constraint logs"
 
-# Cut the jobs to the point that the case logs cover
+# Cut the jobs to the point that the case logs cover; the SAVE pulse log overwrites a stored 1 with 0
 set setup_job [first_point [constraint_job setup_rise]]
-set pulse_job [first_point [constraint_job save_pulse]]
+set pulse_job [first_point [constraint_job save_pulse] 1]
 set setup_log [case_log seq_setup_rise.txt]
 set pulse_log [case_log seq_save_pulse.txt]
 
@@ -506,23 +600,6 @@ foreach {label early good} $cases {
 
 puts "constraints against a sweep"
 
-# Run jobs on two ngspice workers of one thread each, and return each job's log by its id.
-# The characteriser's parser is swapped out for the run, since a sweep prints no bracket,
-# and each case parses its own log afterwards, so that a bad log fails only its own case.
-proc run_pool {jobs} {
-    rename char::parse_output char::parse_checked
-    proc char::parse_output {text job} {
-        return $text
-    }
-    set code [catch {char::pool::run $jobs 2} result]
-    rename char::parse_output ""
-    rename char::parse_checked char::parse_output
-    if {$code} {
-        error $result
-    }
-    return $result
-}
-
 # Cut a constraint job to its first grid point, with the netlist's port order
 proc cut_job {name} {
     set job [constraint_job $name]
@@ -584,9 +661,7 @@ proc sweep_deck {job values} {
 # return the {tc ok} steps and how many of them ngspice judged otherwise
 proc judge_sweep {text job} {
     set vdd [dict get $job corner vdd]
-    set expect [dict get $job expect]
-    set pv [lindex [dict get $job columns] 0 1]
-    set target [expr {([string is double -strict $expect] ? $expect : 1 - $pv) * $vdd}]
+    set target [expr {[char::seq_target [dict get $job expect] [lindex [dict get $job columns] 0 1]] * $vdd}]
     set delayed [expr {[llength [dict get $job delay]] > 0}]
     set number 0
     set reference ""

@@ -114,11 +114,11 @@ module uvhold_sc__retention_dff_1 (
         $setuphold(posedge CLK, negedge D, 0.53, -0.3445);
         $setup(negedge SAVE, posedge CLK, 0.023);
         $recovery(negedge RESTORE, posedge CLK, 0.5395);
-        $hold(negedge CLK, posedge RESTORE, -1);
+        $hold(negedge CLK, posedge RESTORE, -0.1635);
         $width(posedge CLK, 0.415);
         $width(negedge CLK, 0.287);
-        $width(posedge SAVE, 0.12);
-        $width(posedge RESTORE, 0.163);
+        $width(posedge SAVE, 0.143);
+        $width(posedge RESTORE, 0.325);
     endspecify
 `endif
 

@@ -55,13 +55,13 @@ Each figure is at the fastest slew of every index, 0.01 ns. A setup or recovery 
 | D falling, setup before CLK rises | `setup_rising` fall_constraint | 0.048 | 0.106 |
 | D rising, hold after CLK rises | `hold_rising` rise_constraint | 0.09 | 0.167 |
 | D falling, hold after CLK rises | `hold_rising` fall_constraint | -0.0045 | -0.011 |
-| CLK high pulse | `min_pulse_width` rise_constraint | 0.415 | 0.7787 |
+| CLK high pulse | `min_pulse_width` rise_constraint | 0.415 | 0.779 |
 | CLK low pulse | `min_pulse_width` fall_constraint | 0.287 | 0.487 |
-| SAVE high pulse | `min_pulse_width` rise_constraint | 0.12 | 0.22 |
-| RESTORE high pulse | `min_pulse_width` rise_constraint | 0.163 | 0.277 |
+| SAVE high pulse | `min_pulse_width` rise_constraint | 0.143 | 0.264 |
+| RESTORE high pulse | `min_pulse_width` rise_constraint | 0.325 | 0.643 |
 | SAVE falling, before CLK rises | `setup_rising` fall_constraint | -0.508 | -0.925 |
 | RESTORE falling, before CLK rises (recovery) | `recovery_rising` fall_constraint | 0.0125 | 0.039 |
-| RESTORE rising, after CLK falls | `hold_falling` rise_constraint | -0.17 | -0.725 |
+| RESTORE rising, after CLK falls | `hold_falling` rise_constraint | 0.0455 | 0.062 |
 
 SAVE must fall at least its setup time before CLK rises, and RESTORE may rise only its hold time after CLK falls. Where a table holds -1 ns, the search found no failure down to that bound, so the cell meets it there.
 
@@ -91,7 +91,7 @@ The kit's figures come from its own Liberty files, sky130_fd_sc_hd__tt_025C_1v80
 | D falling, setup before CLK rises (ns) | 0.048 | 0.107 | 0.106 | 0.2675 |
 | D rising, hold after CLK rises (ns) | 0.09 | -0.03218 | 0.167 | -0.07307 |
 | D falling, hold after CLK rises (ns) | -0.0045 | -0.0395 | -0.011 | -0.08955 |
-| CLK high pulse (ns) | 0.415 | 0.1544 | 0.7787 | 0.3258 |
+| CLK high pulse (ns) | 0.415 | 0.1544 | 0.779 | 0.3258 |
 | CLK low pulse (ns) | 0.287 | 0.2104 | 0.487 | 0.4642 |
 | CLK capacitance (fF) | 1.838 | 1.788 | 1.793 | 1.693 |
 
