@@ -7,11 +7,11 @@ cell, a bench or a block step, run CI on two cores again and update the table
 with the run that measured it.
 
 Measured times come from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
-on a fresh clone of commit dea6562, on 20 December 2026. ``taskset`` limits
+on a fresh clone of commit cc997a4, on 21 December 2026. ``taskset`` limits
 the run to two cores of an eight-core machine, so the characteriser and the
-tests ran two workers. Another CI run of the same commit ran at the same time
-on the other six cores (``taskset -c 2-7``). The run was green and took
-53 min 42 s in all. The column beside it holds the two-core run of commit
+tests ran two workers. Short test runs used the other six cores for about
+two minutes during its characterisation. The run was green and took
+42 min 21 s in all. The column beside it holds the two-core run of commit
 79656e3 (32 min 38 s in all, nothing else on the machine), before the
 retention flip-flop's sequential characterisation.
 
@@ -31,13 +31,13 @@ retention flip-flop's sequential characterisation.
        the characteriser's time
    * - Characterisation, two corners, combinational and sequential
      - 15 min
-     - 20 min 38 s, over its budget, and 2 min 59 s for the kit reference
+     - 15 min 36 s, over its budget, and 2 min 26 s for the kit reference
      - 4 min 46 s and 1 min 25 s
-     - ``make lib``: extraction, 59 ngspice sessions (1,229 s on two
+     - ``make lib``: extraction, 59 ngspice sessions (928 s on two
        workers), models and datasheets; the retention flip-flop's 40
-       sessions took 1,971 worker-seconds of it, about 16 min 26 s of the
+       sessions took 1,476 worker-seconds of it, about 12 min 18 s of the
        wall time. ``make kit-reference``: the kit's inv_1, nand2_1 and
-       dfrtp_1 (167 s on two workers, 205 worker-seconds of it dfrtp_1's
+       dfrtp_1 (134 s on two workers, 158 worker-seconds of it dfrtp_1's
        at tt) and their sign-off
    * - Block synthesis, place and route
      - 6 min
@@ -46,41 +46,46 @@ retention flip-flop's sequential characterisation.
      - there is no block yet (build step 7)
    * - Project tests
      - 3 min
-     - 6 min 9 s, over its budget
+     - 4 min 25 s, over its budget
      - 3 min 16 s
-     - template (18 s), study (0.3 s), header study (10 s), benches (60 s),
-       study cross-checks (75 s), characteriser (83 s), sequential
-       characteriser (93 s), views (23 s) and pg_pin (6 s) tests
+     - template (16 s), study (0.3 s), header study (9 s), benches (45 s),
+       study cross-checks (42 s), characteriser (45 s), sequential
+       characteriser (67 s), retention limits (19 s), views (17 s) and
+       pg_pin (4 s) tests
    * - Sign-off run, faults included, 2 s retention sleeps
      - 25 min
-     - 23 min 45 s
+     - 19 min 45 s
      - 22 min 58 s
      - ``signoff run signoff/uvhold.toml`` with three faults and the header,
        retention and clock-load benches at both corners; logic, arcs and
-       spec took 507 s, 735 s and 589 s side by side, and faults 688 s
+       spec took 369 s, 556 s and 426 s side by side, and faults 628 s
    * - Margin
      - 7 min
      -
      -
      -
 
-The characterisation and the project tests ran over their shares by 5 min
-38 s and 3 min 9 s, and the whole run stayed within the hour with 6 min 18 s
-to spare. Expect several minutes either way from one run to the next: the
-same checks took 39 min 6 s in the two-core run of commit e38317b and
-32 min 38 s in that of commit 79656e3.
+The characterisation and the project tests ran over their shares by 36 s
+and 1 min 25 s, and the whole run stayed within the hour with 17 min 39 s to
+spare. Expect several minutes either way from one run to the next: the
+two-core run of commit dea6562, with another CI run on the other six cores,
+took 53 min 42 s, 20 min 38 s of it in the characterisation, and the
+two-core runs of commits e38317b and 79656e3 took 39 min 6 s and
+32 min 38 s before the sequential characterisation.
 
 The retention flip-flop's characterisation costs most in its arcs and
 constraint searches. Its four 7 x 7 arc sessions a corner (CLK and RESTORE to
-Q) took 58 to 89 s each in the run of the table, because each point first
+Q) took 39 to 55 s each in the run of the table, because each point first
 lets Q settle from the preamble on its load, and the RESTORE arcs wait for a
 save and a reload as well. Its eleven constraint searches a corner ran 5 to
 14 transients a grid point: about 10 for setup and hold, where the search
 widens its bracket, and 5 to 7 where a pulse width meets the length of its
-ramps. The sequential tests run twelve ngspice sessions on two workers, each
+ramps. The five SAVE and RESTORE searches run each grid point for both
+stored values, 30 points a corner, and their ten sessions took
+422 worker-seconds in the run of the table. The sequential tests run twelve ngspice sessions on two workers, each
 constraint's bisection and its 2 ps sweep.
 
-In the sign-off run the retention bench took 6 min 40 s (ss) and 6 min 13 s
+In the sign-off run of commit dea6562 the retention bench took 6 min 40 s (ss) and 6 min 13 s
 (tt), both corners at once on the two cores beside the other checks, and
 the clock-load bench 74 s at each corner. The balloon fault runs the
 retention row again on the patched copy, at both corners, which took

@@ -236,6 +236,15 @@ foreach {label columns pi pj expected} [list \
 # Keep the worse stored value at each slew, whichever column holds it
 set hold [lindex [lmap entry [char::seq_constraints $cell] {expr {[dict get $entry name] eq "restore_hold" ? $entry : [continue]}}] 0]
 set pulse [lindex [lmap entry [char::seq_constraints $cell] {expr {[dict get $entry name] eq "restore_pulse" ? $entry : [continue]}}] 0]
+# Compare a shaped table with the rows expected
+proc table_matches {constraint results template expected} {
+    lassign [char::seq_table $constraint [dict get $::cell roles] $results] got rows
+    set ok [expr {$got eq $template && [llength $rows] == [llength $expected]}]
+    foreach value $rows want $expected {
+        set ok [expr {$ok && abs($value - $want) < 1e-9}]
+    }
+    return [list $ok "$got rows $rows, expected $template rows $expected"]
+}
 foreach {label values expected} {
     first_worse {-1e-10 2e-10 -1e-9 -3e-10 1e-10 -1e-9} {-0.1 0.2 -1}
     second_worse {-3e-10 1e-10 -1e-9 -1e-10 2e-10 -1e-9} {-0.1 0.2 -1}
@@ -245,12 +254,7 @@ foreach {label values expected} {
         foreach value $values j {0 1 2 3 4 5} {
             dict set results "0 $j" value $value
         }
-        lassign [char::seq_table $hold [dict get $cell roles] $results] template rows
-        set ok [expr {$template eq "constraint_c3" && [llength $rows] == 3}]
-        foreach got $rows want $expected {
-            set ok [expr {$ok && abs($got - $want) < 1e-9}]
-        }
-        list $ok "$template rows $rows, expected $expected"
+        table_matches $hold $results constraint_c3 $expected
     }
 }
 foreach {label values expected} {
@@ -263,12 +267,7 @@ foreach {label values expected} {
             dict set results "$i 0" value $first
             dict set results "$i 1" value $second
         }
-        lassign [char::seq_table $pulse [dict get $cell roles] $results] template rows
-        set ok [expr {$template eq "pulse_3" && [llength $rows] == 3}]
-        foreach got $rows want $expected {
-            set ok [expr {$ok && abs($got - $want) < 1e-9}]
-        }
-        list $ok "$template rows $rows, expected $expected"
+        table_matches $pulse $results pulse_3 $expected
     }
 }
 expect_error table_off_grid {char::seq_table $pulse [dict get $cell roles] {{0 2} {value 1e-10}}} \
