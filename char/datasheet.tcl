@@ -11,7 +11,7 @@ namespace eval char::datasheet {
     variable bench_figures {
         ron_ohm {unit ohm label "On-resistance, VDDC to VPWR"}
         droop_mv {unit mV label "Droop, VDDC less the lowest VPWR"}
-        off_leakage_na {unit nA label "Off leakage, VDDC current with SLEEP high"}
+        off_leakage_na {unit nA label "VDDC current of the whole stand-in bench with SLEEP high, not the cell's own leakage (see Leakage)"}
         wake_ns {unit ns label "Wake time, SLEEP falling to VPWR at 90%"}
         inrush_ma {unit mA label "Inrush, peak VDDC current at wake"}
         discharge_us {unit us label "Discharge time, SLEEP rising to VPWR below 5%"}

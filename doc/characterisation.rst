@@ -271,6 +271,7 @@ around the previous point's answer, widens the bracket at most ten times,
 and halves it down to 1 ps, all inside one ngspice session for the table.
 A trial passes when Q ends within 10% of its expected rail and, where Q
 switches on the measured edge, its delay is at most 10% over the reference.
+Q carries no load in the constraint searches.
 A SAVE trial is judged on the balloon: after the SAVE edge the slave is
 loaded with the other level and a RESTORE reads the balloon onto Q. A
 RESTORE trial starts with the balloon opposite the slave. Every SAVE and

@@ -214,10 +214,11 @@ tt is the worse corner for droop, because at 1.8 V the load's switching
 current rises more than the header's resistance falls. The choice keeps a 20%
 margin under the specification's 50 mV, so that the droop is at most 40 mV at
 both corners. The margin covers the wiring that the stand-in leaves out
-(straps and vias) and the kit's fast corners, which the specification leaves
-to the next release. The
-smallest count that holds it is 34 (39.7 mV at tt), against 28 with no
-margin. On the planned floorplan that is 34 fingers times 16 headers, 544
+(straps and vias). It does not cover the kit's fast corner, which the
+specification leaves to the next release: at ff, 1.80 V and 25 C the
+stand-in droops past the specification's 50 mV, so that corner will need
+its own finger count. The smallest count that holds the margin is 34
+(39.7 mV at tt), against 28 with no margin. On the planned floorplan that is 34 fingers times 16 headers, 544
 fingers or 2,024 um of pfet_01v8_hvt and 2,402 um\ :sup:`2` of headers.
 
 On-resistance

@@ -1044,7 +1044,7 @@ foreach {step row} {
 foreach {figure label tt ss} {
     ron_ohm "On-resistance, VDDC to VPWR (ohm)" 11.8 15.9
     droop_mv "Droop, VDDC less the lowest VPWR (mV)" 12.3 17.6
-    off_leakage_na "Off leakage, VDDC current with SLEEP high (nA)" 0.052 0.94
+    off_leakage_na "VDDC current of the whole stand-in bench with SLEEP high, not the cell's own leakage (see Leakage) (nA)" 0.052 0.94
     wake_ns "Wake time, SLEEP falling to VPWR at 90% (ns)" 41.5 63.2
     inrush_ma "Inrush, peak VDDC current at wake (mA)" 3.1 2.4
     discharge_us "Discharge time, SLEEP rising to VPWR below 5% (us)" 0.82 1.35

@@ -24,7 +24,7 @@ Timing, leakage and energy come from uvhold_sc__tt_025C_1v80.lib and uvhold_sc__
 |---|---|---|
 | On-resistance, VDDC to VPWR (ohm) | 40.71 [1] | 50.01 [1] |
 | Droop, VDDC less the lowest VPWR (mV) | 39.65 [2] | 29.67 [3] |
-| Off leakage, VDDC current with SLEEP high (nA) | 0.1421 [2] | 0.4648 [3] |
+| VDDC current of the whole stand-in bench with SLEEP high, not the cell's own leakage (see Leakage) (nA) | 0.1421 [2] | 0.4648 [3] |
 | Wake time, SLEEP falling to VPWR at 90% (ns) | 0.8579 [2] | 1.227 [3] |
 | Inrush, peak VDDC current at wake (mA) | 1.746 [2] | 0.9341 [3] |
 | Discharge time, SLEEP rising to VPWR below 5% (us) | 0.007798 [2] | 0.01203 [3] |
