@@ -142,11 +142,17 @@ proc loaded_plan {level} {
     return $plan
 }
 
-# Save a 1 over a balloon that holds 0, then load the slave with 0 and read the balloon back
-proc save_pulse_plan {} {
+# Store a 0 in the balloon, then load the slave with 1
+proc stored_plan {} {
     set plan [loaded_plan 0]
     char::seq_save plan $::roles 1.8
     char::seq_load plan $::roles 1 3.1
+    return $plan
+}
+
+# Save a 1 over the balloon's 0, then load the slave with 0 and read the balloon back
+proc save_pulse_plan {} {
+    set plan [stored_plan]
     char::seq_event plan SAVE ta 1 "sr/0.6"
     char::seq_event plan SAVE "ta+tc" 0 "sr/0.6"
     char::seq_event plan D "ta+tc+1.5n" 0
@@ -157,11 +163,9 @@ proc save_pulse_plan {} {
     return $plan
 }
 
-# Restore a 0 over a slave that holds 1
+# Restore the balloon's 0 over the slave's 1
 proc restore_pulse_plan {} {
-    set plan [loaded_plan 0]
-    char::seq_save plan $::roles 1.8
-    char::seq_load plan $::roles 1 3.1
+    set plan [stored_plan]
     char::seq_event plan RESTORE ta 1 "sr/0.6"
     char::seq_event plan RESTORE "ta+tc" 0 "sr/0.6"
     return $plan
