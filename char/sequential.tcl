@@ -515,7 +515,8 @@ proc char::seq_constraints {cell} {
         plan $plan expect "1-pv" delay {} stop "ta+tc+4.2e-9+1.5e-9" stored {0 1} \
         reference 1.5e-9 seed 0.2e-9 lowest "sr/0.6+1e-12" highest 3e-9 grid 1 anchor 4.7e-9]
 
-    # Least RESTORE pulse: a balloon holding 1-pv loaded over a slave holding pv
+    # Least RESTORE pulse: a balloon holding 1-pv loaded over a slave holding pv. CLK falls at
+    # 4.5 ns and RESTORE rises 10 ns later, since the pulse needed grows while the slave settles
     set plan [seq_start $cell]
     seq_initial plan $data "1-pv"
     seq_event plan $clock 0.3n 1
@@ -526,7 +527,7 @@ proc char::seq_constraints {cell} {
     seq_event plan $restore "ta+tc" 0 "sr/0.6"
     lappend result [dict create name restore_pulse pin $restore related $restore type min_pulse_width edge rise \
         plan $plan expect "1-pv" delay {} stop "ta+tc+sr/1.2+1.5e-9" stored {0 1} \
-        reference 1.5e-9 seed 0.2e-9 lowest "sr/0.6+1e-12" highest 3e-9 grid 1 anchor 4.7e-9]
+        reference 1.5e-9 seed 0.2e-9 lowest "sr/0.6+1e-12" highest 3e-9 grid 1 anchor 14.5e-9]
 
     # SAVE must fall before CLK rises: a stored 1-pv must survive a CLK edge that loads pv
     set plan [seq_start $cell]

@@ -274,12 +274,42 @@ switches on the measured edge, its delay is at most 10% over the reference.
 Q carries no load in the constraint searches.
 A SAVE trial is judged on the balloon: after the SAVE edge the slave is
 loaded with the other level and a RESTORE reads the balloon onto Q. A
-RESTORE trial starts with the balloon opposite the slave. Every SAVE and
-RESTORE search runs once for each stored value, because the two differ. In
-the ``make lib`` run of the commit that adds this paragraph, at
-tt_025C_1v80, a RESTORE pulse that loads a 1 over a 0 needed 163 ps and one
-that loads a 0 over a 1 needed 325 ps. The table holds the least passing
-value, the worse of the two where there are two. Where no trial fails down to the search's floor
+RESTORE trial starts with the balloon opposite the slave, and RESTORE rises
+10 ns after the CLK fall that loaded the slave, because the pulse needed
+grows while the slave settles. With the other edges of the sequence kept,
+at the 0.01 ns slew, with the searches' 20 ps step cap, a 0.25 ps
+resolution and Q read 12 ns after the pulse, a RESTORE pulse that loads a 0
+over a 1 needed the widths below. They come from probe runs of 21 December
+2026 on the tree of commit 2de646e, whose cell is the one characterised
+here, with only RESTORE's time changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RESTORE rises after CLK falls by (ns)
+     - 0.2
+     - 3
+     - 10
+     - 100
+     - 300
+   * - tt_025C_1v80 (ps)
+     - 322.0
+     - 342.9
+     - 343.8
+     - 344.4
+     - 344.5
+   * - ss_100C_1v60 (ps)
+     - 647.8
+     - 658.6
+     - 660.9
+     - 662.6
+     - 662.9
+
+Every SAVE and RESTORE search runs once for each stored value, because the
+two differ. In the ``make lib`` run of the commit that adds this paragraph,
+at tt_025C_1v80, a RESTORE pulse that loads a 1 over a 0 needed 167 ps and
+one that loads a 0 over a 1 needed 343.5 ps. The table holds the least
+passing value, the worse of the two where there are two. Where no trial fails down to the search's floor
 (1 ns the wrong way, or for a pulse the length of its two ramps), the table
 holds that floor, which is a bound that the cell meets. The parser judges
 every trial again from its printed figures and stops on any disagreement, on
@@ -419,7 +449,8 @@ Tests
   tt_025C_1v80. A listed miss is named ``tests:seq_char:CASE``.
 * ``tests/test_retention_limits.tcl`` runs, at tt_025C_1v80 and
   ss_100C_1v60, a SAVE pulse that saves a 1 over a stored 0, a RESTORE
-  pulse that restores a 0 over a slave at 1 and the RESTORE hold for both
+  pulse that restores a 0 over a slave at 1, rising 0.2 ns and 3 ns after
+  the CLK fall that loaded the slave, and the RESTORE hold for both
   values after Q has settled, each at the first entry of the committed
   Liberty table, and judges them by the pass criterion above. A listed
   miss is named ``tests:retention_limits:CASE``.

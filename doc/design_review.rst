@@ -881,7 +881,7 @@ below. The plan has been corrected for each.
 Found after the sequential review
 ---------------------------------
 
-Finding 63 came from a repair issue and has not been through a review round.
+Findings 63 and 64 came from repair issues and have not been through a review round.
 
 .. list-table::
    :header-rows: 1
@@ -898,4 +898,10 @@ Finding 63 came from a repair issue and has not been through a review round.
        value.
      - high
      - Both values searched, the worse kept. CLK rises 4 ns earlier.
+     - ``tests/test_retention_limits.tcl``
+   * - 64
+     - The RESTORE pulse search raised RESTORE 0.2 ns after CLK loaded the
+       slave, so 325 ps passed at tt where a settled slave needs 343 ps.
+     - low
+     - RESTORE rises 10 ns after CLK falls.
      - ``tests/test_retention_limits.tcl``

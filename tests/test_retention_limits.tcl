@@ -183,12 +183,16 @@ proc restore_hold_plan {} {
     return $plan
 }
 
-# Describe each sequence: its plan, the Liberty table that limits it, and its anchor
+# Describe each sequence: its plan, the Liberty table that limits it, and its anchor.
+# CLK falls at 4.5 ns, so RESTORE rises 0.2 ns after it in restore_pulse and 3 ns after it,
+# with the slave settled, in restore_pulse_settled.
 set sequences [dict create \
     save_pulse [dict create plan [save_pulse_plan] pin SAVE related SAVE type min_pulse_width kind rise_constraint \
         anchor 4.7e-9 stop "ta+tc+5.7e-9" timed 0] \
     restore_pulse [dict create plan [restore_pulse_plan] pin RESTORE related RESTORE type min_pulse_width kind rise_constraint \
         anchor 4.7e-9 stop "ta+tc+sr/1.2+1.5e-9" timed 0] \
+    restore_pulse_settled [dict create plan [restore_pulse_plan] pin RESTORE related RESTORE type min_pulse_width kind rise_constraint \
+        anchor 7.5e-9 stop "ta+tc+sr/1.2+1.5e-9" timed 0] \
     restore_hold [dict create plan [restore_hold_plan] pin RESTORE related CLK type hold_falling kind rise_constraint \
         anchor 7.4e-9 stop "ta+abs(tc)+sc/0.6+3e-9" timed 1]]
 
@@ -196,6 +200,7 @@ set sequences [dict create \
 set cases {
     save_pulse_save1 save_pulse 0 "" 1
     restore_pulse_restore0 restore_pulse 0 "" 0
+    restore_pulse_settled_restore0 restore_pulse_settled 0 "" 0
     restore_hold_restore1 restore_hold 0 0 1
     restore_hold_restore0 restore_hold 1 1 0
 }
@@ -322,7 +327,7 @@ foreach corner_name $corner_names {
             }
             lassign [judge [dict get $trials $name] [expr {$target * $vdd}] [expr {$settled eq "" ? 0 : $settled * $vdd}] $reference $vdd] ok detail
             set limit [dict get $limits $corner_name $label]
-            list $ok [format "%s at the table's %.3f ns: %s" $label [expr {$limit * 1e9}] $detail]
+            list $ok [format "%s at the table's %.4g ns: %s" $label [expr {$limit * 1e9}] $detail]
         }
     }
 }

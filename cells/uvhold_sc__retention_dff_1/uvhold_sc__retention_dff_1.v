@@ -118,7 +118,7 @@ module uvhold_sc__retention_dff_1 (
         $width(posedge CLK, 0.415);
         $width(negedge CLK, 0.287);
         $width(posedge SAVE, 0.143);
-        $width(posedge RESTORE, 0.325);
+        $width(posedge RESTORE, 0.3435);
     endspecify
 `endif
 

@@ -103,7 +103,7 @@ OpenSTA reads both Liberty files with their pg_pin, voltage_map and related_powe
 | Input energy of a flip-flop | each input's rise and fall with Q held, in each state of the others that the table lists (CLK with D at either level, D with CLK at either level, SAVE with the balloon equal and opposite to the slave), the worst, less leakage, but for SAVE the mean of those two states, since a save of random data changes the balloon half the time; the energy of a CLK edge that toggles Q is Q's internal power |
 | Setup and hold of D | 3 x 3 slews (0.01, 0.5, 1.5 ns), both D edges, bisection to 1 ps seeded from the previous point with a 64 ps bracket that widens at most 10 times, one session a table |
 | Save and restore against CLK | SAVE falling before CLK rises, RESTORE falling before CLK rises (recovery) and RESTORE rising after CLK falls, over 3 slews of SAVE or RESTORE with CLK at 0.01 ns, by the same search; for the RESTORE hold, CLK rises 4 ns before it falls, so Q has settled before the earliest trial's RESTORE edge; where no trial fails down to 1 ns the wrong way, the table holds that bound |
-| Minimum pulse width | CLK high and low (capturing either level, with SAVE low and high), SAVE high and RESTORE high, over 3 slews, by the same search; a pulse is never shorter than its two ramps |
+| Minimum pulse width | CLK high and low (capturing either level, with SAVE low and high), SAVE high and RESTORE high, over 3 slews, by the same search; a pulse is never shorter than its two ramps; RESTORE rises 10 ns after the CLK fall that loaded the slave, because the pulse needed grows while the slave settles |
 | Pass criterion | Q ends within 10% of the expected rail, and where Q switches on the measured edge, its delay is at most 10% over the delay with the constraint far met. A SAVE trial is judged on the balloon: after it the slave is loaded with the other level and a RESTORE reads the balloon onto Q. A RESTORE trial starts with the balloon opposite the slave. Every SAVE and RESTORE search runs once for each stored value, and the table keeps the worse |
 | Reset against CLK | the clear arc of dfrtp_1 in the kit reference run; recovery, removal and pulse width of the clear come with the project's own dfrtp_1 and aon_dfrtp_1 (build step 6) |
 
@@ -111,7 +111,7 @@ Every simulation, the characteriser's, the benches' and signoff's, runs with gmi
 
 The retention flip-flop's Liberty describes it with an `ff` group for its normal operation and a `statetable` over CLK, D, SAVE and RESTORE with the master, slave and balloon as internal nodes, whose slave is Q's `state_function`, and SAVE and RESTORE carry `retention_pin`. Signoff's logic check steps through save and restore from that table, and it finds a table with a wrong balloon. Q has no `function`, because with `function : "IQ"` the logic check follows the `ff` group alone and fails the cell at its first restore. Yosys reads the library with `read_liberty -lib`, as signoff and the synthesis flow do; a plain `read_liberty` stops at Q's missing function. The RESTORE to Q arc is combinational and non-unate, because Q takes either level at RESTORE's rise. The rule that CLK stays low from SAVE until RESTORE has fallen belongs to the datasheet and the block, and Liberty holds the three constraints that it implies against CLK's edges.
 
-Verilog models take their specify delays from the Liberty file, through a generator in `char/`, so the two can never differ. A drawn cell that is not characterised yet gets its model from the same generator, from a description in `char/uvhold.tcl`, with no specify block. The characteriser is product code. Its tests include a hand calculation of one delay point (an RC load on a known driver), a second simulation of one pin capacitance by a different method, and garbled, truncated and missing ngspice output, each of which must stop it with a clear error. Running it on the kit's own extracted inv_1, nand2_1 and dfrtp_1, under a `models` configuration, compares it with the kit's tables through signoff's reference check. dfrtp_1 is characterised there at tt alone, the one corner whose Liberty that check reads. The sequential tests compare one point of each constraint that signoff does not simulate again (SAVE's setup and pulse, RESTORE's recovery, hold and pulse) and one setup time with a sweep of the constrained edge in 2 ps steps, whose bracket must overlap the bisection's 1 ps bracket. A further test runs, at tt and ss, the SAVE pulse that saves a 1 over a stored 0, the RESTORE pulse that restores a 0 over a slave at 1 and the RESTORE hold for both values, each at the first entry of the committed Liberty table, and judges them by the same pass criterion.
+Verilog models take their specify delays from the Liberty file, through a generator in `char/`, so the two can never differ. A drawn cell that is not characterised yet gets its model from the same generator, from a description in `char/uvhold.tcl`, with no specify block. The characteriser is product code. Its tests include a hand calculation of one delay point (an RC load on a known driver), a second simulation of one pin capacitance by a different method, and garbled, truncated and missing ngspice output, each of which must stop it with a clear error. Running it on the kit's own extracted inv_1, nand2_1 and dfrtp_1, under a `models` configuration, compares it with the kit's tables through signoff's reference check. dfrtp_1 is characterised there at tt alone, the one corner whose Liberty that check reads. The sequential tests compare one point of each constraint that signoff does not simulate again (SAVE's setup and pulse, RESTORE's recovery, hold and pulse) and one setup time with a sweep of the constrained edge in 2 ps steps, whose bracket must overlap the bisection's 1 ps bracket. A further test runs, at tt and ss, the SAVE pulse that saves a 1 over a stored 0, the RESTORE pulse that restores a 0 over a slave at 1, 0.2 ns and 3 ns after the CLK fall that loaded the slave, and the RESTORE hold for both values, each at the first entry of the committed Liberty table, and judges them by the same pass criterion.
 
 ## Verification
 

@@ -58,7 +58,7 @@ Each figure is at the fastest slew of every index, 0.01 ns. A setup or recovery 
 | CLK high pulse | `min_pulse_width` rise_constraint | 0.415 | 0.779 |
 | CLK low pulse | `min_pulse_width` fall_constraint | 0.287 | 0.487 |
 | SAVE high pulse | `min_pulse_width` rise_constraint | 0.143 | 0.264 |
-| RESTORE high pulse | `min_pulse_width` rise_constraint | 0.325 | 0.643 |
+| RESTORE high pulse | `min_pulse_width` rise_constraint | 0.3435 | 0.663 |
 | SAVE falling, before CLK rises | `setup_rising` fall_constraint | -0.508 | -0.925 |
 | RESTORE falling, before CLK rises (recovery) | `recovery_rising` fall_constraint | 0.0125 | 0.039 |
 | RESTORE rising, after CLK falls | `hold_falling` rise_constraint | 0.0455 | 0.062 |
