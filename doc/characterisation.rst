@@ -292,18 +292,25 @@ here, with only RESTORE's time changed:
      - 10
      - 100
      - 300
+     - 1000
    * - tt_025C_1v80 (ps)
      - 322.0
      - 342.9
      - 343.8
      - 344.4
      - 344.5
+     - 344.6
    * - ss_100C_1v60 (ps)
      - 647.8
      - 658.6
      - 660.9
      - 662.6
      - 662.9
+     - 663.3
+
+Against the 1000 ns figures, the table's 343.5 ps at tt_025C_1v80 is 1.1 ps
+short and its 663 ps at ss_100C_1v60 0.3 ps short, both within the
+specification's 5% or 2 ps.
 
 Every SAVE and RESTORE search runs once for each stored value, because the
 two differ. In the ``make lib`` run of the commit that adds this paragraph,
