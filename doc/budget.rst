@@ -7,13 +7,20 @@ cell, a bench or a block step, run CI on two cores again and update the table
 with the run that measured it.
 
 Measured times come from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
-on a fresh clone of commit cc997a4, on 21 December 2026. ``taskset`` limits
-the run to two cores of an eight-core machine, so the characteriser and the
-tests ran two workers. Short test runs used the other six cores for about
-two minutes during its characterisation. The run was green and took
-42 min 21 s in all. The column beside it holds the two-core run of commit
-79656e3 (32 min 38 s in all, nothing else on the machine), before the
-retention flip-flop's sequential characterisation.
+on a fresh clone of commit 27840c0, on 21 December 2026, with nothing else
+running on the machine. ``taskset`` limits the run to two cores of an
+eight-core machine, so the characteriser and the tests ran two workers. The
+run was green and took 71 min 19 s in all, 11 min 19 s over the hour. The
+column beside it holds the two-core run of commit cc997a4 of the day before
+(42 min 21 s in all).
+
+The machine ran the same work far slower on 21 December. The kit's dfrtp_1,
+which nothing in the project changes, took 281 worker-seconds in the kit
+reference run against 158, and the retention flip-flop's four arc sessions
+a corner, whose decks did not change, took 67 to 109 s each against 39 to
+55 s. The one change to the characterisation between the two runs, RESTORE
+rising 10 ns after CLK falls in the RESTORE pulse search, ran 84 s (tt) and
+86 s (ss) of it.
 
 .. list-table::
    :header-rows: 1
@@ -21,24 +28,24 @@ retention flip-flop's sequential characterisation.
    * - Step
      - Budget
      - Measured
-     - Commit 79656e3
+     - Commit cc997a4
      - What the measured time covers
    * - Cells, GDS, LEF, extraction
      - 4 min
+     - 9 s
      - 6 s
-     - 7 s
      - netlists, layouts, GDS and LEF of nine cells; extraction runs inside
        the characteriser's time
    * - Characterisation, two corners, combinational and sequential
      - 15 min
-     - 15 min 36 s, over its budget, and 2 min 26 s for the kit reference
-     - 4 min 46 s and 1 min 25 s
-     - ``make lib``: extraction, 59 ngspice sessions (928 s on two
-       workers), models and datasheets; the retention flip-flop's 40
-       sessions took 1,476 worker-seconds of it, about 12 min 18 s of the
-       wall time. ``make kit-reference``: the kit's inv_1, nand2_1 and
-       dfrtp_1 (134 s on two workers, 158 worker-seconds of it dfrtp_1's
-       at tt) and their sign-off
+     - 29 min 36 s, over its budget, and 4 min 20 s for the kit reference
+     - 15 min 36 s and 2 min 26 s
+     - ``make lib``: extraction, 59 ngspice sessions (3,507
+       worker-seconds on two workers), models and datasheets; the retention
+       flip-flop's 40 sessions took 2,861 worker-seconds of it, about
+       23 min 51 s of the wall time. ``make kit-reference``: the kit's inv_1,
+       nand2_1 and dfrtp_1 (475 worker-seconds on two workers, 281 of them
+       dfrtp_1's at tt) and their sign-off
    * - Block synthesis, place and route
      - 6 min
      - not measured
@@ -46,43 +53,45 @@ retention flip-flop's sequential characterisation.
      - there is no block yet (build step 7)
    * - Project tests
      - 3 min
-     - 4 min 25 s, over its budget
-     - 3 min 16 s
-     - template (16 s), study (0.3 s), header study (9 s), benches (45 s),
-       study cross-checks (42 s), characteriser (45 s), sequential
-       characteriser (67 s), retention limits (19 s), views (17 s) and
-       pg_pin (4 s) tests
+     - 7 min 19 s, over its budget
+     - 4 min 25 s
+     - template (18 s), study (0.4 s), header study (11 s), benches (65 s),
+       study cross-checks (56 s), characteriser (84 s), sequential
+       characteriser (127 s), retention limits (45 s), views (25 s) and
+       pg_pin (7 s) tests
    * - Sign-off run, faults included, 2 s retention sleeps
      - 25 min
+     - 29 min 47 s, over its budget
      - 19 min 45 s
-     - 22 min 58 s
      - ``signoff run signoff/uvhold.toml`` with three faults and the header,
-       retention and clock-load benches at both corners; logic, arcs and
-       spec took 369 s, 556 s and 426 s side by side, and faults 628 s
+       retention and clock-load benches at both corners; abutment, logic,
+       arcs and spec took 480 s, 662 s, 902 s and 619 s side by side, and
+       faults 884 s
    * - Margin
      - 7 min
      -
      -
      -
 
-The characterisation and the project tests ran over their shares by 36 s
-and 1 min 25 s, and the whole run stayed within the hour with 17 min 39 s to
-spare. Expect several minutes either way from one run to the next: the
-two-core run of commit dea6562, with another CI run on the other six cores,
-took 53 min 42 s, 20 min 38 s of it in the characterisation, and the
-two-core runs of commits e38317b and 79656e3 took 39 min 6 s and
-32 min 38 s before the sequential characterisation.
+The characterisation, the project tests and the sign-off run all ran over
+their shares, and the whole run ended 11 min 19 s past the hour
+(``plan:ci:step_budgets`` in ``signoff/pending``). Expect several minutes
+either way from one run to the next even on one machine: the two-core run
+of commit dea6562, with another CI run on the other six cores, took
+53 min 42 s, 20 min 38 s of it in the characterisation, and the two-core
+runs of commits e38317b and 79656e3 took 39 min 6 s and 32 min 38 s before
+the sequential characterisation.
 
 The retention flip-flop's characterisation costs most in its arcs and
 constraint searches. Its four 7 x 7 arc sessions a corner (CLK and RESTORE to
-Q) took 39 to 55 s each in the run of the table, because each point first
+Q) took 67 to 109 s each in the run of the table, because each point first
 lets Q settle from the preamble on its load, and the RESTORE arcs wait for a
 save and a reload as well. Its eleven constraint searches a corner ran 5 to
 14 transients a grid point: about 10 for setup and hold, where the search
 widens its bracket, and 5 to 7 where a pulse width meets the length of its
 ramps. The five SAVE and RESTORE searches run each grid point for both
 stored values, 30 points a corner, and their ten sessions took
-422 worker-seconds in the run of the table. The sequential tests run twelve ngspice sessions on two workers, each
+893 worker-seconds in the run of the table. The sequential tests run twelve ngspice sessions on two workers, each
 constraint's bisection and its 2 ps sweep.
 
 In the sign-off run of commit dea6562 the retention bench took 6 min 40 s (ss) and 6 min 13 s
@@ -119,7 +128,7 @@ its four arc sessions runs every transient until SLEEP_ACK and VPWR have
 settled (44 to 73 s a session), and its bench adds about a minute to the
 sign-off run. ``tests/test_header_study.sh`` adds about 10 s to the project
 tests (9.8 s with ``taskset -c 0,1`` on the tree of the change on commit
-bc35e33, 8.8 s in the run of the table).
+bc35e33, 10.9 s in the run of the table).
 
 Outside CI, ``study/header/sweep.sh`` builds and simulates each finger count
 in about 45 to 85 s a corner, four variants at once on eight cores: the
