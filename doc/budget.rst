@@ -11,16 +11,16 @@ on a fresh clone of commit 27840c0, on 21 December 2026, with nothing else
 running on the machine. ``taskset`` limits the run to two cores of an
 eight-core machine, so the characteriser and the tests ran two workers. The
 run was green and took 71 min 19 s in all, 11 min 19 s over the hour. The
-column beside it holds the two-core run of commit cc997a4 of the day before
-(42 min 21 s in all).
+column beside it holds the two-core run of commit cc997a4, made earlier on
+the same day (42 min 21 s in all).
 
-The machine ran the same work far slower on 21 December. The kit's dfrtp_1,
+The machine ran the same work far slower in this run. The kit's dfrtp_1,
 which nothing in the project changes, took 281 worker-seconds in the kit
 reference run against 158, and the retention flip-flop's four arc sessions
 a corner, whose decks did not change, took 67 to 109 s each against 39 to
-55 s. The one change to the characterisation between the two runs, RESTORE
-rising 10 ns after CLK falls in the RESTORE pulse search, ran 84 s (tt) and
-86 s (ss) of it.
+55 s. The RESTORE pulse sessions, where RESTORE now rises 10 ns after CLK
+falls and which hold the one change to the characterisation between the two
+runs, took 84 s (tt) and 86 s (ss).
 
 .. list-table::
    :header-rows: 1
