@@ -95,6 +95,7 @@ retention-schedule: cells
 
 test: cells lib
 	time $(PYTHON_EXE) tests/test_template.py
+	time $(PYTHON_EXE) tests/test_poly7.py
 	time tclsh tests/test_study.tcl
 	time bash tests/test_header_study.sh
 	time bash tests/test_benches.sh

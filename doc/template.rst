@@ -97,6 +97,18 @@ rail's li1, so one finger holds at most 1.53. The template keeps this window as
 ``pdiff_bottom`` and ``pdiff_top``. Magic writes the fixed edges from
 the mask hints that ``uv::frame`` sets, so they reach the GDS as drawn.
 
+Sources and drains
+------------------
+
+Give every gate at least 0.25 of diffusion on both sides, along the whole
+length of each side (rule poly.7). Where a diffusion changes width beside a
+gate, each part of the gate's side counts. In ``uvhold_sc__lector_inv_1``,
+LT1 is wider than MP, so LT1's gate sits 0.25 from the edge of the diffusion
+that rises above MP. signoff's DRC decks do not check this rule on
+pfet_01v8_hvt, so ``tests/test_poly7.py`` checks it in every built cell, with
+the rule as the kit's full KLayout deck writes it (``plan:drc:poly7`` in
+``signoff/pending``).
+
 Cell sides
 ----------
 

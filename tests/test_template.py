@@ -217,26 +217,32 @@ def test_bad_inputs(scratch):
     expect_error("no tclsh", result, "tclsh is not installed")
 
 
-def main():
+def run_suite(title, prefix, cases_dir, built_test, case_test, inputs_test):
+    """Run a check's tests on the built cells, the planted cases and bad inputs."""
     built = sorted(GDS_DIR.glob("*.gds"))
-    print(f"template tests: {len(built)} built cells in {GDS_DIR.relative_to(ROOT)}", flush=True)
+    print(f"{title}: {len(built)} built cells in {GDS_DIR.relative_to(ROOT)}", flush=True)
     if not built:
         record("built cells", False, "no GDS in build/gds, run layout/build_all.sh first")
-    test_built_cells(built)
+    else:
+        built_test(built)
 
-    with tempfile.TemporaryDirectory(prefix="template_test_") as scratch:
+    with tempfile.TemporaryDirectory(prefix=prefix) as scratch:
         scratch = Path(scratch)
-        cases = sorted(CASES.glob("*.toml"))
+        cases = sorted(cases_dir.glob("*.toml"))
         if not cases:
-            record("planted cases", False, f"no case files in {CASES.relative_to(ROOT)}")
+            record("planted cases", False, f"no case files in {cases_dir.relative_to(ROOT)}")
         for case in cases:
-            test_planted(case, scratch)
-        test_bad_inputs(scratch)
+            case_test(case, scratch)
+        inputs_test(scratch)
 
     passed = results.count(True)
     failed = results.count(False)
     print(f"{passed} passed, {failed} failed", flush=True)
     return 1 if failed else 0
+
+
+def main():
+    return run_suite("template tests", "template_test_", CASES, test_built_cells, test_planted, test_bad_inputs)
 
 
 if __name__ == "__main__":

@@ -128,7 +128,7 @@ if {[catch {char::libread::load $tt_lib} library]} {
     set lector [char::libread::cell $library uvhold_sc__lector_inv_1]
     set found [list [char::libread::attribute $lector always_on] [char::libread::attribute [char::libread::pin $lector A] related_power_pin] \
         [char::libread::attribute [char::libread::pin $lector Y] max_transition]]
-    check lector_attributes [expr {$found eq {true VDDC 2508}}] "always_on, related power and max_transition [join $found { / }]"
+    check lector_attributes [expr {$found eq {true VDDC 2503.54}}] "always_on, related power and max_transition [join $found { / }]"
 
     set tap [char::libread::cell $library uvhold_sc__tap_1]
     set found [list [llength [char::libread::pins $tap]] [lmap entry [dict get $tap attributes] {lindex $entry 0}] [llength [char::libread::pg_pins $tap]]]

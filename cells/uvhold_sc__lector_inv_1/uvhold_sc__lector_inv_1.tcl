@@ -4,13 +4,18 @@
 set lt1_width 1.5
 set lt2_length 1.0
 
-# Place the columns: source, A gate, middle node, LT gate, drain
+# Place the columns: source, A gate, middle node, LT2 gate, drain
 set source_x 0.39
 set gate_x 0.615
 set middle_x 0.82
-set lt_x 1.045
-set top_drain_x [expr {$lt_x + 0.15 + 0.055}]
-set bottom_drain_x [expr {$lt_x + $lt2_length + 0.055}]
+set lt2_x 1.045
+set bottom_drain_x [expr {$lt2_x + $lt2_length + 0.055}]
+
+# Start LT1's taller diffusion 0.075 um clear of MP's poly end (poly.4), and
+# set LT1's gate 0.25 um into it (poly.7)
+set lt1_diff_x [expr {$gate_x + 0.15 + 0.075}]
+set lt1_x [expr {$lt1_diff_x + 0.25}]
+set top_drain_x [expr {$lt1_x + 0.15 + 0.055}]
 set right [expr {$bottom_drain_x + 0.17 + 0.04}]
 set sites [expr {int(ceil(($right + 0.135) / $template::site_width - 1e-9))}]
 
@@ -22,7 +27,7 @@ set n_bottom 0.36
 set n_top 1.01
 uv::diffusion n 0.35 $n_bottom $right $n_top
 uv::gate nfet $gate_x 0.15 $n_bottom $n_top
-uv::gate nfet $lt_x $lt2_length $n_bottom $n_top
+uv::gate nfet $lt2_x $lt2_length $n_bottom $n_top
 foreach x [list $source_x $middle_x $bottom_drain_x] {
     uv::diffusion_contact n $x $n_bottom $n_top
 }
@@ -35,11 +40,9 @@ if {$lt1_width < 1.0 || $lt1_top > $template::pdiff_top + 1e-9} {
     error "LT1 width $lt1_width does not fit one finger above MP's 1.0 um"
 }
 uv::diffusion p 0.35 $p_bottom [expr {$middle_x + 0.21}] $mp_top
-
-# Start LT1's taller diffusion clear of MP's poly end
-uv::diffusion p [expr {$middle_x + 0.02}] $p_bottom [expr {$top_drain_x + 0.21}] $lt1_top
+uv::diffusion p $lt1_diff_x $p_bottom [expr {$top_drain_x + 0.21}] $lt1_top
 uv::gate pfethvt $gate_x 0.15 $p_bottom $mp_top
-uv::gate pfethvt $lt_x 0.15 $p_bottom $lt1_top
+uv::gate pfethvt $lt1_x 0.15 $p_bottom $lt1_top
 uv::diffusion_contact p $source_x $p_bottom $mp_top
 uv::diffusion_contact p $middle_x $p_bottom $mp_top
 uv::diffusion_contact p $top_drain_x $p_bottom $lt1_top
@@ -58,7 +61,7 @@ uv::paint locali 0.145 1.365 0.57 1.695
 uv::pin A 0 4 input
 
 # Drive LT1's gate from node b
-uv::paint poly $lt_x 1.695 [expr {$lt_x + 0.15}] [expr {$p_bottom - 0.13}]
+uv::paint poly $lt1_x 1.695 [expr {$lt1_x + 0.15}] [expr {$p_bottom - 0.13}]
 uv::poly_contact 1.12 1.86
 uv::paint locali $middle_x [expr {$n_top + 0.02}] [expr {$middle_x + 0.17}] 2.025
 uv::paint locali $middle_x 1.695 1.205 2.025

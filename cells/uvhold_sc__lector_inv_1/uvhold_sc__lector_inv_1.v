@@ -28,7 +28,7 @@ module uvhold_sc__lector_inv_1 (
 
 `ifndef FUNCTIONAL
     specify
-        (A -=> Y) = (0.332953, 0.196986);
+        (A -=> Y) = (0.333641, 0.197299);
     endspecify
 `endif
 

@@ -186,6 +186,7 @@ CI must end within 60 minutes on a two-core machine. Budget, to be measured and 
 |---|---|
 | pdngen draws followpins only on the rails and stripes only in a layer's preferred direction, so it cannot draw the horizontal met2 VDDC line | each row's line is drawn as special wiring over the cells' tracks at floorplan time, and a short odb script drops via stacks from the VDDC straps onto it; the router's support for secondary power pins is newer than the installed OpenROAD |
 | horizontal met2 VDDC blocks met2 crossing rows | route crossings on met3 and met4; measure routability on the block |
+| signoff's DRC decks leave out rule poly.7 on pfet_01v8_hvt: the manufacturing KLayout deck has no poly.7, and Magic's rule does not name pfethvt | `tests/test_poly7.py` runs the rule of the kit's full KLayout deck on every built cell, and a 'tool:' row holds the item open |
 | signoff's logic check and a two-store retention model | describe the balloon in a statetable; where signoff cannot judge it, a 'tool:' row and the retention bench stand in |
 | a header wake-up surge dips VDDC | measure the VPWR ramp and the VDDC current at wake-up in the header bench |
 | pdngen places a header where its full-width VDDC tracks first cover the strap, which puts the column under the first strap past the core's left edge (`make pdn-smoke`) | place the headers under the straps in the block flow, or give the header's LEF a VDDC pin that only the strap's position satisfies, at build step 7 |

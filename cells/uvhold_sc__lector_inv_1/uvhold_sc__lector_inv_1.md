@@ -11,7 +11,7 @@ The figures come from the Liberty files uvhold_sc__tt_025C_1v80.lib and uvhold_s
 
 | Pin | Direction | Related power pin | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|---|
-| A | input | VDDC | 2.507 | 2.451 |
+| A | input | VDDC | 2.505 | 2.449 |
 | Y | output | VDDC |  |  |
 
 ## Supply pins
@@ -34,19 +34,19 @@ The table gives each arc at the third input slew of the cell's index, which is t
 
 | Arc | Corner | Slew (ns) | Load (fF) | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) |
 |---|---|---|---|---|---|---|---|
-| A to Y | tt_025C_1v80 | 0.25 | 0.5 | 0.2885 | 0.1542 | 7.36 | 0.1867 |
-| A to Y | tt_025C_1v80 | 0.25 | 3.16 | 0.3841 | 0.2486 | 27.73 | 0.3989 |
-| A to Y | tt_025C_1v80 | 0.25 | 20 | 1.271 | 0.8556 | 497.2 | 2.119 |
-| A to Y | ss_100C_1v60 | 0.25 | 0.5 | 0.3859 | 0.2654 | 1.78 | 0.3474 |
-| A to Y | ss_100C_1v60 | 0.25 | 3.16 | 0.526 | 0.4302 | 5.967 | 0.7569 |
-| A to Y | ss_100C_1v60 | 0.25 | 20 | 1.815 | 1.525 | 130 | 4.691 |
+| A to Y | tt_025C_1v80 | 0.25 | 0.5 | 0.2893 | 0.1543 | 7.307 | 0.1864 |
+| A to Y | tt_025C_1v80 | 0.25 | 3.16 | 0.3847 | 0.249 | 27.62 | 0.3985 |
+| A to Y | tt_025C_1v80 | 0.25 | 20 | 1.272 | 0.8558 | 496.5 | 2.113 |
+| A to Y | ss_100C_1v60 | 0.25 | 0.5 | 0.3868 | 0.2659 | 1.767 | 0.3469 |
+| A to Y | ss_100C_1v60 | 0.25 | 3.16 | 0.5266 | 0.431 | 5.941 | 0.7556 |
+| A to Y | ss_100C_1v60 | 0.25 | 20 | 1.816 | 1.525 | 129.9 | 4.667 |
 
 ## Output limits
 
 | Output | Corner | Max capacitance (fF) | Max transition (ns) |
 |---|---|---|---|
-| Y | tt_025C_1v80 | 20 | 2508 |
-| Y | ss_100C_1v60 | 20 | 2508 |
+| Y | tt_025C_1v80 | 20 | 2504 |
+| Y | ss_100C_1v60 | 20 | 2504 |
 
 The max_transition of Y is not a slew like the table entries. It is the time from the input crossing 50% until a rising Y reaches 90% of the supply, at tt_025C_1v80 and the largest load (20 fF), and char/char.tcl writes that one figure at every corner. Y passes its 50% point within the delays above, but you should allow this time before you rely on its full high level.
 
@@ -54,9 +54,9 @@ The max_transition of Y is not a slew like the table entries. It is the time fro
 
 | Input state | tt_025C_1v80 (pW) | ss_100C_1v60 (pW) |
 |---|---|---|
-| `!A` | 0.1505 | 6.866 |
-| `A` | 0.1216 | 6.089 |
-| Mean of the states | 0.136 | 6.477 |
+| `!A` | 0.1506 | 6.866 |
+| `A` | 0.1217 | 6.25 |
+| Mean of the states | 0.1361 | 6.558 |
 
 ## Internal energy
 
@@ -64,5 +64,5 @@ The internal energy of each arc is given at the point where the Verilog model ta
 
 | Arc | Corner | Slew (ns) | Load (fF) | Output rise (fJ) | Output fall (fJ) |
 |---|---|---|---|---|---|
-| A to Y | tt_025C_1v80 | 0.25 | 1.71 | 10.75 | 2.024 |
-| A to Y | ss_100C_1v60 | 0.25 | 1.71 | 8.677 | 1.905 |
+| A to Y | tt_025C_1v80 | 0.25 | 1.71 | 10.75 | 2.094 |
+| A to Y | ss_100C_1v60 | 0.25 | 1.71 | 8.67 | 1.97 |
