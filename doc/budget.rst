@@ -130,6 +130,10 @@ sign-off run. ``tests/test_header_study.sh`` adds about 10 s to the project
 tests (9.8 s with ``taskset -c 0,1`` on the tree of the change on commit
 bc35e33, 10.9 s in the run of the table).
 
+``tests/test_poly7.py`` adds about 3 s to the project tests: 2.7 s and
+2.4 s in two runs with ``taskset -c 0,1`` on the tree of commit f6fa0dc.
+The two-core run of the table did not include it.
+
 Outside CI, ``study/header/sweep.sh`` builds and simulates each finger count
 in about 45 to 85 s a corner, four variants at once on eight cores: the
 sweep of seven counts took 3 min 44 s and that of four counts 2 min 39 s.

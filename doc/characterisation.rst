@@ -136,10 +136,10 @@ The loads stop at 20 fF, which is ``max_capacitance``. Past it the 90% time
 grows faster than the load, and the always-on logic has one lfo_clk period
 (30.5 us) a step.
 
-For ``uvhold_sc__lector_inv_1`` the settling time is 2.508 us at tt and 20 fF
-and its step is 2600 ns, from the ``make lib`` run of the commit that adds
-this document. The largest rising transition is 497 ns (tt, 0.01 ns slew,
-20 fF) against the index top of 800 ns.
+For ``uvhold_sc__lector_inv_1`` the settling time is 2.504 us at tt and 20 fF
+and its step is 2600 ns, from the ``make lib`` run on the tree of commit
+f6fa0dc. The largest rising transition is 497 ns (tt, 10 ns slew, 20 fF)
+against the index top of 800 ns.
 
 Power switches
 --------------
@@ -206,9 +206,9 @@ VDDC track.
 
 The LECTOR inverter's mean leakage is 0.136 pW at tt_025C_1v80 against
 1.46 pW for the plain inverter, ten times lower. At ss_100C_1v60 it is
-6.48 pW against 5.19 pW, so at that corner the LECTOR form leaks 25% more
+6.56 pW against 5.19 pW, so at that corner the LECTOR form leaks 26% more
 than the plain gate. Both figures come from the same committed Liberty
-files. The study of the LECTOR gates over the kit's corners is build step 5.
+files, which the ``make lib`` run on the tree of commit f6fa0dc wrote. The study of the LECTOR gates over the kit's corners is build step 5.
 
 Flip-flops
 ----------
