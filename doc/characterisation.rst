@@ -208,7 +208,8 @@ The LECTOR inverter's mean leakage is 0.136 pW at tt_025C_1v80 against
 1.46 pW for the plain inverter, ten times lower. At ss_100C_1v60 it is
 6.56 pW against 5.19 pW, so at that corner the LECTOR form leaks 26% more
 than the plain gate. Both figures come from the same committed Liberty
-files, which the ``make lib`` run on the tree of commit f6fa0dc wrote. The study of the LECTOR gates over the kit's corners is build step 5.
+files, which the ``make lib`` run on the tree of commit f6fa0dc wrote. The
+study of the LECTOR gates over the kit's corners is build step 5.
 
 Flip-flops
 ----------
